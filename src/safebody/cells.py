@@ -1,0 +1,54 @@
+# ==============================================================================
+# cells.py    Cell objects and the writer of their views
+# ==============================================================================
+
+from pathlib import Path
+
+from safebody import circuits
+from safebody.layout.cell import layout
+from safebody.views.cdl import cdl_text
+from safebody.views.lef import lef_text, site_text
+from safebody.views.verilog import verilog_text
+
+SITE_FILE = "safebody_site.lef"
+
+
+class Cell:
+    def __init__(self, topology):
+        self.topology = topology.check()
+        self.drawing = layout(self.topology)
+
+    @property
+    def name(self):
+        return self.topology.cell_name
+
+    def views(self):
+        """Text of every view but the GDS, built before anything is written."""
+        return {
+            ".cdl": cdl_text(self.topology),
+            ".lef": lef_text(self.topology, self.drawing),
+            ".v":   verilog_text(self.topology),
+        }
+
+    def write(self, folder):
+        """Write GDS, CDL, LEF and Verilog of the cell, and the site LEF."""
+        texts = self.views()
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.drawing.write_gds(folder / f"{self.name}.gds")
+        for suffix, text in texts.items():
+            (folder / f"{self.name}{suffix}").write_text(text)
+        (folder / SITE_FILE).write_text(site_text())
+        return [folder / f"{self.name}{s}" for s in (".gds", *texts)]
+
+
+def inv(drive=1):
+    return Cell(circuits.inv(drive))
+
+
+def tap():
+    return Cell(circuits.tap())
+
+
+def cell(family, drive=1):
+    return Cell(circuits.topology(family, drive))

@@ -1,0 +1,61 @@
+# ==============================================================================
+# cdl.py    CDL netlist written from the topology alone
+# ==============================================================================
+
+from safebody.circuits import Topology
+from safebody.layout.primitives import diffusion_length, gate_span_columns, mos_regions
+from safebody.technology import TRACK_PITCH_X, snap
+
+
+def _number(value):
+    return f"{round(value, 6):g}" if abs(value) >= 1e-3 else f"{value:.6g}"
+
+
+def junction(device, terminal):
+    """Area and perimeter of a terminal's diffusion in the drawn primitive.
+
+    The kit's models give an unphysical junction current for a zero area,
+    one that falls as the temperature rises, so every device carries the
+    area of its contacted diffusion. The perimeter counts the gate edges, as
+    Magic's extraction does. The leftmost region is the source.
+    """
+    end = diffusion_length(device.length)
+    inner = snap(gate_span_columns(device.length) * TRACK_PITCH_X - device.length)
+    area = perimeter = 0.0
+    for index, name in enumerate(mos_regions(device, "source")):
+        if name != terminal:
+            continue
+        outer = index in (0, device.fingers)
+        length = end if outer else inner
+        area += device.width * length
+        perimeter += 2 * (device.width + length)
+    return area, perimeter
+
+
+def cdl_text(topology):
+    """CDL subcircuit of one cell; the topology is checked first."""
+    if not isinstance(topology, Topology):
+        raise TypeError(f"a CDL netlist needs a topology, not {type(topology).__name__}")
+    topology.check()
+    lines = [
+        f"* {topology.cell_name}",
+        "* Written by safebody.views.cdl from the cell's topology; do not edit.",
+        f".SUBCKT {topology.cell_name} {' '.join(topology.ports)}",
+    ]
+    for d in topology.devices:
+        drain_area, drain_perimeter = junction(d, "drain")
+        source_area, source_perimeter = junction(d, "source")
+        lines.append(f"X{d.name} {d.drain} {d.gate} {d.source} {d.body} {d.model} "
+                     f"W={_number(d.width * d.fingers)} L={_number(d.length)} "
+                     f"AD={_number(drain_area)} AS={_number(source_area)} "
+                     f"PD={_number(drain_perimeter)} PS={_number(source_perimeter)}")
+    lines.append(f".ENDS {topology.cell_name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_cdl(topology, path):
+    """Write the netlist; nothing is written when the topology is refused."""
+    text = cdl_text(topology)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path

@@ -1,0 +1,228 @@
+# ==============================================================================
+# test_router.py    Channel router tests
+# ==============================================================================
+
+import pytest
+
+from safebody.layout.geometry import Drawing
+from safebody.layout.router import Pin, RoutingError, route_channel, usable_tracks
+from safebody.technology import column_x, rule, snap, track_y
+
+TOP         = 3.0
+BOTTOM      = 0.5
+NARROW_TOP  = 1.5
+
+
+def pin(net, column, side, top=TOP):
+    return Pin(net, column, side, top if side == "top" else BOTTOM)
+
+
+def route(pins, dogleg=True):
+    drawing = Drawing("channel", 5.0, 3.5)
+    routing = route_channel(drawing, pins, dogleg=dogleg)
+    return routing, drawing
+
+
+def tracks_of(routing, net):
+    return sorted(s.track for s in routing.segments if s.net == net)
+
+
+def track_at(routing, net, column):
+    """Track of the segment of NET that holds COLUMN."""
+    (track,) = [s.track for s in routing.segments if s.net == net and column in s.columns]
+    return track
+
+
+def pads(drawing):
+    """met1 pads of the drawing's mcons."""
+    return {s.rect.grow(rule("m1.5"), rule("m1.4")) for s in drawing.shapes if s.layer == "mcon"}
+
+
+def branches(drawing):
+    """met1 rectangles other than mcon pads, with their nets."""
+    pad_rects = pads(drawing)
+    return [s for s in drawing.shapes if s.layer == "met1" and s.rect not in pad_rects]
+
+
+def crosses(branch, trunk):
+    return (trunk.x0 <= branch.centre[0] <= trunk.x1
+            and branch.y0 <= trunk.centre[1] <= branch.y1)
+
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+SIMPLE = [
+    pin("a", 1, "top"), pin("a", 3, "bottom"),
+    pin("b", 5, "top"), pin("b", 7, "bottom"),
+]
+
+OVERLAPPING = [
+    pin("a", 1, "top"), pin("a", 4, "bottom"),
+    pin("b", 3, "top"), pin("b", 6, "bottom"),
+]
+
+# a above b at column 2, b above a at column 6
+CYCLIC = [
+    pin("a", 2, "top"),    pin("a", 3, "bottom"), pin("a", 6, "bottom"),
+    pin("b", 2, "bottom"), pin("b", 5, "top"),    pin("b", 6, "top"),
+]
+
+
+def constrained(upper, lower):
+    """UPPER's top pin over LOWER's bottom pin at column 3.
+
+    LOWER's trunk starts further left, so left-edge order alone would put it
+    on the higher track.
+    """
+    return [
+        pin(upper, 3, "top"), pin(upper, 6, "bottom"),
+        pin(lower, 1, "top"), pin(lower, 3, "bottom"),
+    ]
+
+
+CHANNELS = {
+    "simple":          SIMPLE,
+    "overlapping":     OVERLAPPING,
+    "constrained-a-b": constrained("a", "b"),
+    "constrained-b-a": constrained("b", "a"),
+    "cyclic":          CYCLIC,
+}
+
+
+# ------------------------------------------------------------------------------
+# Routes
+# ------------------------------------------------------------------------------
+
+def test_simple_channel_trunks_on_li1_tracks():
+    routing, drawing = route(SIMPLE)
+    for net in ("a", "b"):
+        (trunk,) = drawing.on("li1", net)
+        (track,) = tracks_of(routing, net)
+        assert trunk.centre[1] == pytest.approx(track_y(track))
+
+
+def test_simple_channel_met1_branch_from_each_pin_to_its_trunk():
+    _, drawing = route(SIMPLE)
+    for p in SIMPLE:
+        (trunk,) = drawing.on("li1", p.net)
+        (branch,) = [s.rect for s in branches(drawing)
+                     if s.net == p.net and s.rect.centre[0] == pytest.approx(column_x(p.column))]
+        assert branch.y0 <= min(p.y, trunk.centre[1])
+        assert branch.y1 >= max(p.y, trunk.centre[1])
+
+
+def test_overlapping_nets_take_different_tracks():
+    routing, _ = route(OVERLAPPING)
+    assert tracks_of(routing, "a") != tracks_of(routing, "b")
+
+
+@pytest.mark.parametrize("upper, lower", [("a", "b"), ("b", "a")])
+def test_top_pin_net_two_tracks_above_bottom_pin_net(upper, lower):
+    routing, _ = route(constrained(upper, lower))
+    assert track_at(routing, upper, 3) >= track_at(routing, lower, 3) + 2
+
+
+def test_doglegs_break_cyclic_constraint():
+    routing, _ = route(CYCLIC)
+    assert len(tracks_of(routing, "a")) == 2
+    assert track_at(routing, "a", 2) >= track_at(routing, "b", 2) + 2
+    assert track_at(routing, "b", 6) >= track_at(routing, "a", 6) + 2
+
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+def test_cyclic_constraint_without_doglegs_raises():
+    with pytest.raises(RoutingError, match="cycle"):
+        route(CYCLIC, dogleg=False)
+
+
+def test_too_few_tracks_raises():
+    pins = [
+        pin("a", 1, "top", NARROW_TOP), pin("a", 4, "bottom"),
+        pin("b", 2, "top", NARROW_TOP), pin("b", 5, "bottom"),
+        pin("c", 3, "top", NARROW_TOP), pin("c", 6, "bottom"),
+    ]
+    assert len(usable_tracks(pins)) == 2
+    with pytest.raises(RoutingError, match="2 tracks do not hold"):
+        route(pins)
+
+
+def test_two_nets_on_one_column_side_raise():
+    pins = [
+        pin("a", 2, "top"), pin("a", 4, "bottom"),
+        pin("b", 2, "top"), pin("b", 5, "bottom"),
+    ]
+    with pytest.raises(RoutingError, match="column 2 top holds a and b"):
+        route(pins)
+
+
+def test_straight_net_sharing_its_column_raises():
+    pins = [
+        Pin("VSS", 4, "bottom", 0.0, via=False),
+        pin("a", 4, "top"), pin("a", 6, "bottom"),
+    ]
+    with pytest.raises(RoutingError, match="straight net VSS shares column 4"):
+        route(pins)
+
+
+def test_pin_on_left_side_raises():
+    pins = [Pin("a", 1, "left", TOP), pin("a", 3, "bottom"), pin("b", 4, "top")]
+    with pytest.raises(RoutingError, match="unknown side 'left'"):
+        route(pins)
+
+
+def test_pins_on_one_edge_raise():
+    pins = [pin("a", 1, "top"), pin("a", 3, "top")]
+    with pytest.raises(RoutingError, match="both edges"):
+        route(pins)
+
+
+# ------------------------------------------------------------------------------
+# Drawn geometry
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pins", CHANNELS.values(), ids=CHANNELS.keys())
+def test_every_trunk_is_li1_on_a_track(pins):
+    routing, drawing = route(pins)
+    track_values = {track_y(j) for j in usable_tracks(pins)}
+    trunks = [r for rects in routing.trunks.values() for r in rects]
+    assert sorted(drawing.on("li1"), key=repr) == sorted(trunks, key=repr)
+    for trunk in trunks:
+        assert snap(trunk.centre[1]) in track_values
+
+
+@pytest.mark.parametrize("pins", CHANNELS.values(), ids=CHANNELS.keys())
+def test_every_branch_has_mcon_where_it_meets_a_trunk(pins):
+    _, drawing = route(pins)
+    mcons = [s for s in drawing.shapes if s.layer == "mcon"]
+    for branch in branches(drawing):
+        met = [t for t in drawing.on("li1", branch.net) if crosses(branch.rect, t)]
+        assert met, f"branch {branch} meets no trunk of {branch.net}"
+        for trunk in met:
+            assert any(m.net == branch.net
+                       and m.rect.centre == pytest.approx((branch.rect.centre[0], trunk.centre[1]))
+                       for m in mcons), f"no mcon where {branch} meets {trunk}"
+
+
+@pytest.mark.parametrize("pins", CHANNELS.values(), ids=CHANNELS.keys())
+def test_no_different_net_li1_overlap(pins):
+    _, drawing = route(pins)
+    shapes = [s for s in drawing.shapes if s.layer == "li1"]
+    for i, first in enumerate(shapes):
+        for second in shapes[i + 1:]:
+            if first.net != second.net:
+                assert not first.rect.overlaps(second.rect), f"{first} overlaps {second}"
+
+
+@pytest.mark.parametrize("pins", CHANNELS.values(), ids=CHANNELS.keys())
+def test_no_different_net_met1_overlap(pins):
+    _, drawing = route(pins)
+    shapes = [s for s in drawing.shapes if s.layer == "met1"]
+    for i, first in enumerate(shapes):
+        for second in shapes[i + 1:]:
+            if first.net != second.net:
+                assert not first.rect.overlaps(second.rect), f"{first} overlaps {second}"

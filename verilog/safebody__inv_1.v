@@ -1,0 +1,16 @@
+// safebody__inv_1
+// Written by safebody.views.verilog from the cell's function table; do not edit.
+`timescale 1ns / 1ps
+`celldefine
+module safebody__inv_1 (
+    input  A,
+    output Y
+`ifdef USE_POWER_PINS
+    ,
+    inout  VDD,
+    inout  VSS
+`endif
+);
+    assign Y = (~A);
+endmodule
+`endcelldefine
