@@ -41,22 +41,57 @@ def settle_deck(netlist, corner, stop):
     ]) + "\n"
 
 
+COLD = spice.Corner("tt_m40C", "tt", 0.5, -40)
+HOT  = spice.Corner("tt_125C", "tt", 0.5, 125)
+
+
+def lone_junction_deck(corner):
+    """An lvt nfet of zero junction area, its body 0.25 V above its source."""
+    return spice.header(corner, title="zero-area junction") + "\n".join([
+        "VB B 0 0.25",
+        "VD D 0 0.25",
+        "XM D 0 0 B sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15",
+        ".control",
+        "op",
+        'echo "ibs = $&@m.xm.msky130_fd_pr__nfet_01v8_lvt[ibs]"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 @pytest.fixture(scope="module")
-def levels(netlist, tmp_path_factory):
+def bare_netlist(netlist, tmp_path_factory):
+    """The same netlist with no junction areas or perimeters."""
+    path = tmp_path_factory.mktemp("bare") / f"{CELL}.cdl"
+    lines = [" ".join(word for word in line.split() if word.split("=")[0] not in ("AD", "AS", "PD", "PS"))
+             for line in netlist.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def levels(netlist, bare_netlist, tmp_path_factory):
     """One thread a run, the runs side by side."""
     folder = tmp_path_factory.mktemp("levels")
     jobs = {
         ("ss_m40C", "1e-18"): (spice.CORNERS["ss_m40C"], "1e-18"),
         ("ss_m40C", "1e-21"): (spice.CORNERS["ss_m40C"], "1e-21"),
         ("tt_027C", "1e-18"): (spice.CORNERS["tt_027C"], "1e-18"),
+        ("ss_m40C", "1e-12"): (spice.CORNERS["ss_m40C"], "1e-12"),
     }
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=8) as pool:
         futures = {key: pool.submit(spice.body_levels, netlist, CELL, corner, folder / f"{key[0]}_{key[1]}", gmin)
                    for key, (corner, gmin) in jobs.items()}
         settle = pool.submit(spice.run, settle_deck(netlist, spice.CORNERS["tt_027C"], "2m"),
                              folder / "settle", ("vb_start", "vb_end"))
+        bare = pool.submit(spice.body_levels, bare_netlist, CELL, spice.CORNERS["ss_m40C"], folder / "bare")
+        cold = pool.submit(spice.run, lone_junction_deck(COLD), folder / "cold", ("ibs",))
+        hot = pool.submit(spice.run, lone_junction_deck(HOT), folder / "hot", ("ibs",))
         result = {key: future.result() for key, future in futures.items()}
         result["settle"] = settle.result()
+        result["bare"] = bare.result()
+        result["cold"] = cold.result()
+        result["hot"] = hot.result()
     return result
 
 
@@ -64,10 +99,26 @@ def levels(netlist, tmp_path_factory):
 # Design review R4: gmin does not set VB
 # ------------------------------------------------------------------------------
 
-def test_gmin_moves_body_at_most_5_mv(levels):
+def test_gmin_moves_body_at_most_5_mv(levels, capsys):
     coarse, fine = levels[("ss_m40C", "1e-18")], levels[("ss_m40C", "1e-21")]
+    with capsys.disabled():
+        for name in ("vh", "vl"):
+            print(f"\ninv_1 CDL ss_m40C: {name.upper()} moves {1e3 * abs(coarse[name] - fine[name]):.3f} mV "
+                  "from gmin 1e-18 to 1e-21")
     for name in ("vh", "vl"):
         assert abs(coarse[name] - fine[name]) <= 0.005, (name, coarse[name], fine[name])
+
+
+def test_default_gmin_breaks_the_bound(levels):
+    # ngspice's own gmin of 1e-12 S, which the header must override
+    default, fine = levels[("ss_m40C", "1e-12")], levels[("ss_m40C", "1e-21")]
+    assert abs(default["vh"] - fine["vh"]) > 0.005
+
+
+def test_header_sets_gmin():
+    assert ".option gmin=1e-21" in spice.header(spice.CORNERS["ss_m40C"], "1e-21")
+    assert f".option gmin={spice.GMIN}" in spice.header(spice.CORNERS["ss_m40C"])
+    assert spice.GMIN == "1e-18"
 
 
 def test_body_levels_printed(levels, capsys):
@@ -86,6 +137,17 @@ def test_transient_settles_to_the_op_levels(levels):
     op, settle = levels[("tt_027C", "1e-18")], levels["settle"]
     assert abs(settle["vb_start"] - op["vl"]) <= 0.002
     assert abs(settle["vb_end"] - op["vh"]) <= 0.002
+
+
+def test_junctions_without_area_hold_vb_near_mid_supply(levels, bare_netlist, capsys):
+    # the kit's models give a zero-area junction an unphysical current
+    assert " AS=" not in bare_netlist.read_text()
+    bare, cold, hot = levels["bare"], levels["cold"], levels["hot"]
+    with capsys.disabled():
+        print(f"\ninv_1 CDL without junction areas, ss_m40C: VH = {bare['vh']:.4f} V, VL = {bare['vl']:.4f} V")
+        print(f"zero-area lvt nfet junction at 0.25 V: {cold['ibs']:.3g} A at -40 C, {hot['ibs']:.3g} A at 125 C")
+    assert 0.15 < bare["vl"] < bare["vh"] < 0.35
+    assert cold["ibs"] > hot["ibs"]
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +181,18 @@ def test_repeated_figure_fails(tmp_path):
 def test_figure_is_read(tmp_path):
     deck = "* one\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"x = $&v(a)\"\n.endc\n.end\n"
     assert spice.run(deck, tmp_path, ("x",)) == {"x": 1.0}
+
+
+def test_measure_with_trig_and_targ_is_read(tmp_path):
+    deck = ("* meas\nV1 a 0 PWL(0 0 1u 1)\nR1 a 0 1k\n.tran 10n 1u\n.control\nrun\n"
+            "meas tran t trig v(a) val=0.25 rise=1 targ v(a) val=0.75 rise=1\n.endc\n.end\n")
+    assert spice.run(deck, tmp_path, ("t",))["t"] == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_garbled_figure_is_not_read(tmp_path):
+    deck = "* garbled\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"x = 1.2.3\"\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="no figure for x"):
+        spice.run(deck, tmp_path, ("x",))
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -63,7 +63,9 @@ def header(corner, gmin=GMIN, title="safebody bench"):
 # Runner
 # ------------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# A figure line, with the trig and targ times that ngspice's meas may append.
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})((?:\s+(?:targ|trig)=\s*{NUMBER})*)\s*$")
 FAILURE = re.compile(r"(error|no convergence|singular matrix|timestep too small|aborted)", re.I)
 
 

@@ -1,0 +1,110 @@
+# ==============================================================================
+# history_interval.py    Fall delay of inv_1 after a recent rise
+# ==============================================================================
+#
+# The output rises from a settled low state, with VB near 0 V, and the input
+# rises again after each interval. Run from the project's root with
+# PYTHONPATH=src .venv/bin/python benches/review/history_interval.py
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from safebody import spice
+
+CELL     = "safebody__inv_1"
+NETLIST  = Path("build/cells") / f"{CELL}.cdl"
+LOAD     = "8f"
+CORNER   = spice.CORNERS["ss_m40C"]
+FIRST    = 1e-6        # input falls here
+INTERVALS = {          # from the input's fall to its rise
+    "shortest": 53e-9,
+    "full":     210e-9,
+    "long":     2e-6,
+    "longer":   20e-6,
+}
+
+
+def deck(netlist, interval):
+    rise = FIRST + interval
+    stop = rise + 20e-6
+    lines = [
+        f".include {netlist.resolve()}",
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        f"VA A 0 PWL(0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0 {rise} 0 {rise + 1e-9} {{vdd}})",
+        f"XDUT A Y VDD VSS {CELL}",
+        f"CL Y 0 {LOAD}",
+        f".tran 1n {stop}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "meas tran rise_cross when v(y)=0.25 rise=1",
+        f"meas tran y_at_edge find v(y) at={rise}",
+        f"meas tran vb_at_edge find v(xdut.vb) at={rise}",
+        "meas tran fall_delay trig v(a) val=0.25 rise=1 targ v(y) val=0.25 fall=1",
+        ".endc",
+        ".end",
+    ]
+    return spice.header(CORNER, title=f"{CELL} fall after {interval:g} s") + "\n".join(lines) + "\n"
+
+
+def settled_deck(netlist):
+    lines = [
+        f".include {netlist.resolve()}",
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        f"VA A 0 PWL(0 0 {FIRST} 0 {FIRST + 1e-9} {{vdd}})",
+        f"XDUT A Y VDD VSS {CELL}",
+        f"CL Y 0 {LOAD}",
+        f".tran 1n {FIRST + 20e-6}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"meas tran vb_at_edge find v(xdut.vb) at={FIRST}",
+        "meas tran vb_at_cross find v(xdut.vb) when v(y)=0.25 fall=1",
+        "meas tran fall_delay trig v(a) val=0.25 rise=1 targ v(y) val=0.25 fall=1",
+        ".endc",
+        ".end",
+    ]
+    return spice.header(CORNER, title=f"{CELL} fall from a settled body") + "\n".join(lines) + "\n"
+
+
+def measure(netlist, folder, intervals=INTERVALS):
+    """Figures of the settled fall and of the fall after each interval."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise spice.SpiceError(f"{netlist} is missing; run make cells")
+    folder = Path(folder)
+    names = ("rise_cross", "y_at_edge", "vb_at_edge", "fall_delay")
+    with ThreadPoolExecutor(max_workers=len(intervals) + 1) as pool:
+        jobs = {key: pool.submit(spice.run, deck(netlist, value), folder / key, names)
+                for key, value in intervals.items()}
+        settled = pool.submit(spice.run, settled_deck(netlist), folder / "settled",
+                              ("vb_at_edge", "vb_at_cross", "fall_delay"))
+        results = {key: job.result() for key, job in jobs.items()}
+        results["settled"] = settled.result()
+    return results
+
+
+def main():
+    try:
+        results = measure(NETLIST, Path("build/review/history_interval"))
+    except spice.SpiceError as error:
+        print(f"history_interval: {error}", file=sys.stderr)
+        return 1
+    base = results["settled"]
+    print(f"settled.vb = {base['vb_at_edge']:.4f}")
+    print(f"settled.vb_at_cross = {base['vb_at_cross']:.4f}")
+    print(f"settled.fall_delay_ns = {base['fall_delay'] * 1e9:.2f}")
+    for key, value in INTERVALS.items():
+        r = results[key]
+        print(f"{key}.interval_ns = {value * 1e9:.1f}")
+        print(f"{key}.y_at_edge = {r['y_at_edge']:.4f}")
+        print(f"{key}.vb_at_edge = {r['vb_at_edge']:.4f}")
+        print(f"{key}.fall_delay_ns = {(r['fall_delay']) * 1e9:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
