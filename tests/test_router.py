@@ -208,20 +208,11 @@ def test_every_branch_has_mcon_where_it_meets_a_trunk(pins):
                        for m in mcons), f"no mcon where {branch} meets {trunk}"
 
 
+@pytest.mark.parametrize("layer", ["li1", "met1"])
 @pytest.mark.parametrize("pins", CHANNELS.values(), ids=CHANNELS.keys())
-def test_no_different_net_li1_overlap(pins):
+def test_no_different_net_overlap(pins, layer):
     _, drawing = route(pins)
-    shapes = [s for s in drawing.shapes if s.layer == "li1"]
-    for i, first in enumerate(shapes):
-        for second in shapes[i + 1:]:
-            if first.net != second.net:
-                assert not first.rect.overlaps(second.rect), f"{first} overlaps {second}"
-
-
-@pytest.mark.parametrize("pins", CHANNELS.values(), ids=CHANNELS.keys())
-def test_no_different_net_met1_overlap(pins):
-    _, drawing = route(pins)
-    shapes = [s for s in drawing.shapes if s.layer == "met1"]
+    shapes = [s for s in drawing.shapes if s.layer == layer]
     for i, first in enumerate(shapes):
         for second in shapes[i + 1:]:
             if first.net != second.net:

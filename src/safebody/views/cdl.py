@@ -5,6 +5,7 @@
 from safebody.circuits import Topology
 from safebody.layout.primitives import diffusion_length, gate_span_columns, mos_regions
 from safebody.technology import TRACK_PITCH_X, snap
+from safebody.views import write_view
 
 
 def _number(value):
@@ -55,7 +56,4 @@ def cdl_text(topology):
 
 def write_cdl(topology, path):
     """Write the netlist; nothing is written when the topology is refused."""
-    text = cdl_text(topology)
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return write_view(path, cdl_text(topology))

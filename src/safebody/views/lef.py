@@ -5,6 +5,7 @@
 from safebody.circuits import SUPPLIES, Topology
 from safebody.layout.geometry import Drawing
 from safebody.technology import ROW_HEIGHT, SITE_NAME, SITE_WIDTH
+from safebody.views import write_view
 
 HEADER = [
     "VERSION 5.7 ;",
@@ -97,13 +98,8 @@ def lef_text(topology, drawing):
 
 def write_lef(topology, drawing, path):
     """Write the abstract; nothing is written when either input is refused."""
-    text = lef_text(topology, drawing)
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return write_view(path, lef_text(topology, drawing))
 
 
 def write_site(path):
-    with open(path, "w") as handle:
-        handle.write(site_text())
-    return path
+    return write_view(path, site_text())

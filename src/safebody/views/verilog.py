@@ -4,6 +4,7 @@
 
 from safebody.circuits import SUPPLIES, Topology
 from safebody.functions import function_of
+from safebody.views import write_view
 
 
 def sum_of_products(function, output):
@@ -52,7 +53,5 @@ def verilog_text(topology):
 
 
 def write_verilog(topology, path):
-    text = verilog_text(topology)
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    """Write the model; nothing is written when the topology is refused."""
+    return write_view(path, verilog_text(topology))
