@@ -61,7 +61,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - The CI budget did not close on 2 cores.
      - medium
      - The budget is written for 2 cores, with characterisation held by its grid and by one deck per cell and corner.
-     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.5 took 1.4 minutes on 2 cores. Characterisation and the benches are not built yet, so the budget's larger lines are not measured.
+     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.5 took 2.33 minutes on 2 cores. Characterisation and the benches are not built yet, so the budget's larger lines are not measured.
    * - R8
      - At the 12.0 um minimum of the keep-outs the pocket holds no transistor.
      - medium
@@ -226,7 +226,7 @@ The figures of case C2 are inv_1's CDL at tt, 125 C and 0.5 V with A low, printe
 5.5 CI time
 -----------
 
-``.ci/run`` on a fresh clone under ``taskset -c 0,1`` took the minutes of the following table on 2026-12-19.
+``.ci/run`` on a fresh clone of the commit "One writer for all views; one overlap test per layer", under ``taskset -c 0,1`` and with the machine otherwise idle, took the minutes of the following table on 2026-12-19.
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +234,12 @@ The figures of case C2 are inv_1's CDL at tt, 125 C and 0.5 V with A low, printe
    * - Step
      - Minutes
    * - install
-     - 0.40
+     - 0.43
    * - cells
-     - 0.00
+     - 0.02
    * - test
-     - 0.45
+     - 1.55
    * - signoff
-     - 0.53
+     - 0.33
    * - all
-     - 1.4
+     - 2.33

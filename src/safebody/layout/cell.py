@@ -16,6 +16,10 @@ SITES = {
     "tap_1": 2,
 }
 
+PLACERS = {
+    "inv": place_inv,
+}
+
 
 # ------------------------------------------------------------------------------
 # Rails and pins
@@ -33,10 +37,6 @@ def draw_rails(drawing, rows):
         drawing.label("met1.label", net, drawing.width / 2, y)
 
 
-def rail_contact(drawing, x, y, net):
-    mcon(drawing, x, y, net)
-
-
 def label_signal(drawing, net, trunk):
     """li1 pin on a trunk, labelled at a track crossing."""
     drawing.add("li1.pin", trunk, net)
@@ -52,8 +52,10 @@ def label_signal(drawing, net, trunk):
 
 def glbb_layout(topology, sites=None):
     """Layout of a GLBB cell two rows high."""
+    if topology.family not in PLACERS:
+        raise ValueError(f"no placer for GLBB family {topology.family!r}")
     sites = SITES[topology.name] if sites is None else sites
-    place = place_inv(topology, sites)
+    place = PLACERS[topology.family](topology, sites)
     plan = place.floorplan
     drawing = Drawing(topology.cell_name, plan.width, plan.height)
     drawing.add("prBoundary", Rect(0, 0, plan.width, plan.height))
@@ -88,16 +90,15 @@ def glbb_layout(topology, sites=None):
         for terminal, strap in straps:
             x = column_x(strap.column)
             if terminal in m.up:
-                rail_contact(drawing, x, vdd_y, strap.net)
+                mcon(drawing, x, vdd_y, strap.net)
             elif terminal in m.down:
-                rail_contact(drawing, x, 0.0, strap.net)
+                mcon(drawing, x, 0.0, strap.net)
             else:
                 pins.append(Pin(strap.net, strap.column, side, edge))
 
     # pocket and ring taps
     for t in place.taps:
-        _, strap = draw_tap(drawing, t.polarity, column_x(t.column), t.y0, t.net,
-                            strap_end=channel_top)
+        draw_tap(drawing, t.polarity, column_x(t.column), t.y0, t.net, strap_end=channel_top)
         pins.append(Pin(t.net, t.column, "top", channel_top))
 
     # straight branches to the lower VSS rail
@@ -139,11 +140,11 @@ def tap_layout(topology, sites=None):
                        strap_end=ROW_HEIGHT + mcon_half())
     if ntap.y1 + rule("difftap.10") > nwell.y1 + 1e-9 or ntap.y0 - rule("difftap.10") < nwell.y0:
         raise ValueError("the n+ tap is not enclosed by the rail nwell")
-    rail_contact(drawing, x, ROW_HEIGHT, "VDD")
+    mcon(drawing, x, ROW_HEIGHT, "VDD")
     ptap, _ = draw_tap(drawing, "p", x, inset, "VSS", strap_end=-mcon_half())
     if ptap.y1 + rule("difftap.11") > nwell.y0:
         raise ValueError("the p+ tap comes too near the rail nwell")
-    rail_contact(drawing, x, 0.0, "VSS")
+    mcon(drawing, x, 0.0, "VSS")
     return drawing
 
 
