@@ -217,3 +217,32 @@ def test_no_different_net_overlap(pins, layer):
         for second in shapes[i + 1:]:
             if first.net != second.net:
                 assert not first.rect.overlaps(second.rect), f"{first} overlaps {second}"
+
+
+# ------------------------------------------------------------------------------
+# Channel edges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(3.9, 3.5), (3.5, 3.9)])
+def test_lowest_top_pin_bounds_the_tracks(order):
+    first, second = order
+    pins = [Pin("a", 1, "top", first), Pin("a", 3, "top", second), Pin("a", 2, "bottom", 1.0)]
+    highest = max(track_y(j) for j in usable_tracks(pins))
+    assert highest <= 3.5 - rule("ct.2") - rule("ct.1") / 2 + 1e-9
+    assert highest > 3.5 - rule("ct.2") - rule("ct.1") / 2 - 0.34
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.4), (1.4, 1.0)])
+def test_highest_bottom_pin_bounds_the_tracks(order):
+    first, second = order
+    pins = [Pin("a", 1, "bottom", first), Pin("a", 3, "bottom", second), Pin("a", 2, "top", 3.9)]
+    lowest = min(track_y(j) for j in usable_tracks(pins))
+    assert lowest >= 1.4 + rule("ct.2") + rule("ct.1") / 2 - 1e-9
+    assert lowest < 1.4 + rule("ct.2") + rule("ct.1") / 2 + 0.34
+
+
+def test_one_mcon_where_a_column_meets_its_trunk():
+    pins = [Pin("a", 1, "top", 3.9), Pin("a", 1, "bottom", 1.0), Pin("a", 4, "top", 3.9)]
+    _, drawing = route(pins)
+    centres = [r.centre for r in drawing.on("mcon")]
+    assert len(centres) == len(set(centres))

@@ -208,6 +208,7 @@ def _draw(drawing, pins, routing):
         for column in s.columns:
             trunk_y[(s.net, column)].append(y)
 
+    contacts = set()
     for p in pins:
         x = column_x(p.column)
         if p.net in routing.straight:
@@ -218,7 +219,9 @@ def _draw(drawing, pins, routing):
             continue
         ys = sorted(set(trunk_y[(p.net, p.column)]))
         for y in ys:
-            mcon(drawing, x, y, p.net)
+            if (p.net, p.column, y) not in contacts:
+                mcon(drawing, x, y, p.net)
+                contacts.add((p.net, p.column, y))
         far = min(ys) if p.side == "top" else max(ys)
         _branch(drawing, p.net, x, min(far, p.y), max(far, p.y), [p])
 
