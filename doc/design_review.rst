@@ -88,12 +88,12 @@ These findings came up while the first two cells were built, and each is fixed a
      - Fix
      - Covered by
    * - P1
-     - A CDL written without junction areas and perimeters gives every source and drain a zero area. The kit's models then give a junction current that falls as the temperature rises, 0.15 nA at -40 C against 2.8 pA at 125 C for an lvt nfet at 0.25 V forward. It held inv_1's VB at 0.262 V and 0.215 V at ss_m40C, a failure that looks like R1.
+     - A CDL written without junction areas and perimeters gives every source and drain a zero area. The kit's models then give a junction current that falls as the temperature rises, 0.151 nA at -40 C against 2.79 pA at 125 C for an lvt nfet at 0.25 V forward. It held inv_1's VB at 0.262 V and 0.215 V at ss_m40C, a failure that looks like R1 (section 5.2).
      - high
      - The CDL writer gives each device the area and perimeter of its drawn diffusion, perimeters counting the gate edges as Magic's extraction does. For inv_1 they equal Magic's extraction. For a two-finger pfet the totals equal Magic's, 0.1302 um² and 1.46 um for the shared drain.
      - ``tests/test_primitives.py`` holds the areas to a hand calculation for one and two fingers. ``tests/test_spice.py`` requires the levels of section 5.1, and that a netlist stripped of its areas holds VB between 0.15 and 0.35 V.
    * - P2
-     - signoff's logic check, with its default of 6 ns a vector, failed inv_1 at both corners, since at 0.5 V the output needs microseconds. At ss_m40C a step of 3 us failed and one of 10 us passed.
+     - signoff's logic check, with its default of 6 ns a vector, failed inv_1 at both corners, since at 0.5 V the output needs microseconds. With ``step_ns`` set to 3000 and then 10000, ``signoff run signoff/safebody.toml --only logic`` failed inv_1 at ss_m40C with the first and passed with the second on 2026-12-19.
      - medium
      - ``step_ns = 100000`` in the configuration's [library].
      - signoff's logic check on inv_1 at tt_027C and ss_m40C.
@@ -103,7 +103,7 @@ These findings came up while the first two cells were built, and each is fixed a
      - ``check_keepouts`` also requires the deep nwell and both row-edge keep-outs to fit the cell's height.
      - ``tests/test_technology.py``, with each keep-out at its limit and one grid step past it.
    * - P4
-     - In inv_1's CDL, where VB carries no wiring or well capacitance, the input's edge moves VB through the gate capacitance. A rising input lifts VB from 0.440 V to 0.595 V at ss_m40C, and a falling one drives it to -0.084 V, which forward-biases the logic pfet's source junction by about 0.58 V for a moment.
+     - In inv_1's CDL, where VB carries no wiring or well capacitance, the input's edge moves VB through the gate capacitance. At ss_m40C a rising input lifts VB from 0.440 V to 0.496 V by the output's crossing, and a falling one drives it to -0.084 V, which forward-biases the logic pfet's source junction by about 0.58 V for a moment (section 5.3).
      - medium
      - None in the design yet. The history and junction benches of the extracted cells must see this swing, and the junction bench must take the worst transient bias as well as the settled one.
      - ``benches/review/history_interval.py`` reports VB at the edge and at the output's crossing. The junction bench is not built yet.
@@ -138,7 +138,7 @@ These findings came up while the first two cells were built, and each is fixed a
      - In xor2, xnor2 and gt1 the logic network drives Y directly, and a small inverter off the signal path makes !Y for the BBG. buf_2 has no single-stage form, and its first stage stays open until it is built.
      - Not built yet; listed as ``plan:review:two_stage``.
    * - C4
-     - Liberty energy and the kit energy comparison leave out the charge of the deep nwell's junction, and a window that ends with the output edge misses the charge of VB, which settles over microseconds. Magic's extraction of inv_1 does carry 7.4 fF between VB and VSS as linear capacitance, so the charge is not wholly absent. The window half holds.
+     - Liberty energy and the kit energy comparison leave out the charge of the deep nwell's junction, and a window that ends with the output edge misses the charge of VB, which settles over microseconds. Magic's extraction of inv_1 by ``signoff extract signoff/safebody.toml`` on 2026-12-19 does carry 7.4 fF between VB and VSS, the sum of its capacitors between those nets, as linear capacitance, so the charge is not wholly absent. The window half holds.
      - in part
      - Both energy measurements include the well diodes and integrate until VB settles, less the static current. If signoff's arcs check cannot accept such an energy, a 'tool:' row stands in the pending list.
      - Not built yet; listed as ``plan:review:body_energy``.
@@ -167,7 +167,7 @@ The levels of inv_1's CDL, solved by an operating point with gmin = 1e-18, are g
 5.2 gmin
 --------
 
-The same run solved the levels at ss_m40C with gmin 1e-18 and 1e-21, and VH and VL each moved by less than 0.001 mV. With gmin 1e-12 S, ngspice's default, VH was 0.4085 V. The stripped netlist of finding P1 gave VH 0.262 V and VL 0.215 V at ss_m40C.
+The same run solved the levels at ss_m40C with gmin 1e-18 and 1e-21, and VH and VL each moved by less than 0.001 mV. With gmin 1e-12 S, ngspice's default, VH was 0.4085 V. The stripped netlist of finding P1 gave VH 0.262 V and VL 0.215 V at ss_m40C, and the zero-area lvt nfet junction at 0.25 V forward carried 0.151 nA at -40 C and 2.79 pA at 125 C, both at tt.
 
 5.3 History interval
 --------------------

@@ -109,9 +109,11 @@ def test_gmin_moves_body_at_most_5_mv(levels, capsys):
         assert abs(coarse[name] - fine[name]) <= 0.005, (name, coarse[name], fine[name])
 
 
-def test_default_gmin_breaks_the_bound(levels):
+def test_default_gmin_breaks_the_bound(levels, capsys):
     # ngspice's own gmin of 1e-12 S, which the header must override
     default, fine = levels[("ss_m40C", "1e-12")], levels[("ss_m40C", "1e-21")]
+    with capsys.disabled():
+        print(f"\ninv_1 CDL ss_m40C: VH = {default['vh']:.4f} V with gmin 1e-12")
     assert abs(default["vh"] - fine["vh"]) > 0.005
 
 

@@ -61,6 +61,7 @@ def settled_deck(netlist):
         ".control",
         "set num_threads=1",
         "run",
+        f"meas tran y_at_edge find v(y) at={FIRST}",
         f"meas tran vb_at_edge find v(xdut.vb) at={FIRST}",
         "meas tran vb_at_cross find v(xdut.vb) when v(y)=0.25 fall=1",
         "meas tran fall_delay trig v(a) val=0.25 rise=1 targ v(y) val=0.25 fall=1",
@@ -81,7 +82,7 @@ def measure(netlist, folder, intervals=INTERVALS):
         jobs = {key: pool.submit(spice.run, deck(netlist, value), folder / key, names)
                 for key, value in intervals.items()}
         settled = pool.submit(spice.run, settled_deck(netlist), folder / "settled",
-                              ("vb_at_edge", "vb_at_cross", "fall_delay"))
+                              ("y_at_edge", "vb_at_edge", "vb_at_cross", "fall_delay"))
         results = {key: job.result() for key, job in jobs.items()}
         results["settled"] = settled.result()
     return results
@@ -94,6 +95,7 @@ def main():
         print(f"history_interval: {error}", file=sys.stderr)
         return 1
     base = results["settled"]
+    print(f"settled.y_at_edge = {base['y_at_edge']:.4f}")
     print(f"settled.vb = {base['vb_at_edge']:.4f}")
     print(f"settled.vb_at_cross = {base['vb_at_cross']:.4f}")
     print(f"settled.fall_delay_ns = {base['fall_delay'] * 1e9:.2f}")
