@@ -25,17 +25,23 @@ INTERVALS = {          # from the input's fall to its rise
 }
 
 
-def deck(netlist, interval):
-    rise = FIRST + interval
-    stop = rise + 20e-6
-    lines = [
+def circuit(netlist, source):
+    """The cell under test with its supplies, input source and load."""
+    return [
         f".include {netlist.resolve()}",
         "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
-        f"VA A 0 PWL(0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0 {rise} 0 {rise + 1e-9} {{vdd}})",
+        f"VA A 0 PWL({source})",
         f"XDUT A Y VDD VSS {CELL}",
         f"CL Y 0 {LOAD}",
-        f".tran 1n {stop}",
+    ]
+
+
+def deck(netlist, interval):
+    rise = FIRST + interval
+    source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0 {rise} 0 {rise + 1e-9} {{vdd}}"
+    lines = circuit(netlist, source) + [
+        f".tran 1n {rise + 20e-6}",
         ".control",
         "set num_threads=1",
         "run",
@@ -50,13 +56,8 @@ def deck(netlist, interval):
 
 
 def settled_deck(netlist):
-    lines = [
-        f".include {netlist.resolve()}",
-        "VDD VDD 0 {vdd}",
-        "VSS VSS 0 0",
-        f"VA A 0 PWL(0 0 {FIRST} 0 {FIRST + 1e-9} {{vdd}})",
-        f"XDUT A Y VDD VSS {CELL}",
-        f"CL Y 0 {LOAD}",
+    source = f"0 0 {FIRST} 0 {FIRST + 1e-9} {{vdd}}"
+    lines = circuit(netlist, source) + [
         f".tran 1n {FIRST + 20e-6}",
         ".control",
         "set num_threads=1",
@@ -104,7 +105,7 @@ def main():
         print(f"{key}.interval_ns = {value * 1e9:.1f}")
         print(f"{key}.y_at_edge = {r['y_at_edge']:.4f}")
         print(f"{key}.vb_at_edge = {r['vb_at_edge']:.4f}")
-        print(f"{key}.fall_delay_ns = {(r['fall_delay']) * 1e9:.2f}")
+        print(f"{key}.fall_delay_ns = {r['fall_delay'] * 1e9:.2f}")
     return 0
 
 

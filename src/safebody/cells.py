@@ -7,7 +7,8 @@ from pathlib import Path
 from safebody import circuits
 from safebody.layout.cell import layout
 from safebody.views.cdl import cdl_text
-from safebody.views.lef import lef_text, site_text
+from safebody.views import write_view
+from safebody.views.lef import lef_text, write_site
 from safebody.views.verilog import verilog_text
 
 SITE_FILE = "safebody_site.lef"
@@ -37,8 +38,8 @@ class Cell:
         folder.mkdir(parents=True, exist_ok=True)
         self.drawing.write_gds(folder / f"{self.name}.gds")
         for suffix, text in texts.items():
-            (folder / f"{self.name}{suffix}").write_text(text)
-        (folder / SITE_FILE).write_text(site_text())
+            write_view(folder / f"{self.name}{suffix}", text)
+        write_site(folder / SITE_FILE)
         return [folder / f"{self.name}{s}" for s in (".gds", *texts)]
 
 
