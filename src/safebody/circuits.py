@@ -13,6 +13,8 @@ PFET_HVT  = "sky130_fd_pr__pfet_01v8_hvt"
 
 DEVICE_MODELS = (NFET_LVT, NFET, PFET, PFET_HVT)
 SUPPLIES      = ("VDD", "VSS")
+ROLES         = ("logic", "bbg_inverter", "bbg")
+BODY          = "VB"
 
 
 # ------------------------------------------------------------------------------
@@ -29,7 +31,7 @@ class Device:
     body:    str
     width:   float
     length:  float
-    role:    str      # logic or bbg
+    role:    str      # logic, bbg_inverter or bbg
     fingers: int = 1
 
     @property
@@ -46,6 +48,7 @@ class Topology:
     inputs:   tuple
     outputs:  tuple
     devices:  list = field(default_factory=list)
+    form:     str | None = None
 
     @property
     def name(self):
@@ -85,6 +88,8 @@ class Topology:
             seen.add(d.name)
             if d.model not in DEVICE_MODELS:
                 problems.append(f"device {d.name} has unknown model {d.model!r}")
+            if d.role not in ROLES:
+                problems.append(f"device {d.name} has unknown role {d.role!r}")
             for terminal in ("drain", "gate", "source", "body"):
                 if not getattr(d, terminal):
                     problems.append(f"device {d.name} has no {terminal} net")
@@ -111,27 +116,189 @@ def _is_number(value):
 
 
 # ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sizes:
+    logic_n:       float
+    logic_p:       float
+    bbg_p:         float
+    bbg_n:         float
+    bbg_n_length:  float
+
+
+# Widths and lengths (um) of the inverter of the design review's probe. Every
+# logic device of a drive-1 cell has the inverter's size.
+SIZES = {
+    1: Sizes(logic_n=0.42, logic_p=0.84, bbg_p=0.42, bbg_n=0.42, bbg_n_length=1.0),
+}
+LOGIC_LENGTH = 0.15
+
+
+def sizes(family, drive):
+    if drive not in SIZES:
+        raise ValueError(f"{family} has drives {sorted(SIZES)}, not {drive!r}")
+    return SIZES[drive]
+
+
+# ------------------------------------------------------------------------------
+# Static gates with their bodies on VB
+# ------------------------------------------------------------------------------
+
+class _Builder:
+    """Devices of one GLBB cell, named in the order they are added."""
+
+    def __init__(self, size):
+        self.size = size
+        self.devices = []
+        self.internal = 0
+
+    def net(self):
+        self.internal += 1
+        return f"N{self.internal}"
+
+    def add(self, prefix, model, drain, gate, source, body, width, length, role):
+        name = f"{prefix}{sum(d.name.startswith(prefix) for d in self.devices) + 1}"
+        self.devices.append(Device(name, model, drain, gate, source, body, width, length, role))
+
+    def network(self, prefix, model, expression, top, bottom, width, role):
+        """Series-parallel network from TOP to BOTTOM.
+
+        EXPRESSION is a gate net, or ("series", ...) or ("parallel", ...)
+        of expressions; in a series the first part sits next to TOP.
+        """
+        if isinstance(expression, str):
+            self.add(prefix, model, top, expression, bottom, BODY, width, LOGIC_LENGTH, role)
+            return
+        kind, *parts = expression
+        if kind == "parallel":
+            for part in parts:
+                self.network(prefix, model, part, top, bottom, width, role)
+        elif kind == "series":
+            nodes = [top] + [self.net() for _ in parts[1:]] + [bottom]
+            for part, upper, lower in zip(parts, nodes, nodes[1:]):
+                self.network(prefix, model, part, upper, lower, width, role)
+        else:
+            raise ValueError(f"network part {kind!r} is neither series nor parallel")
+
+    def gate(self, output, pull_down, role="logic"):
+        """Static CMOS gate: the pull-down network and its dual pull-up."""
+        self.network("MN", NFET_LVT, pull_down, output, "VSS", self.size.logic_n, role)
+        self.network("MP", PFET, _dual(pull_down), output, "VDD", self.size.logic_p, role)
+
+    def inverter(self, input, output, role="logic"):
+        self.gate(output, input, role)
+
+    def bbg(self, gate):
+        """Push-pull BBG driving VB, its gates on the cell's !Y node."""
+        s = self.size
+        self.add("MBP", PFET_HVT, BODY, gate, "VDD", BODY, s.bbg_p, LOGIC_LENGTH, "bbg")
+        self.add("MBN", NFET, BODY, gate, "VSS", "VSS", s.bbg_n, s.bbg_n_length, "bbg")
+
+
+def _dual(expression):
+    if isinstance(expression, str):
+        return expression
+    kind, *parts = expression
+    other = {"series": "parallel", "parallel": "series"}[kind]
+    return (other, *[_dual(part) for part in parts])
+
+
+def series(*parts):
+    return ("series", *parts)
+
+
+def parallel(*parts):
+    return ("parallel", *parts)
+
+
+# ------------------------------------------------------------------------------
 # GLBB inverter
 # ------------------------------------------------------------------------------
 
-# Sizes (um) of the inverter of the design review's probe.
-INV_SIZES = {
-    1: {"logic_n": 0.42, "logic_p": 0.84, "bbg_p": 0.42, "bbg_n": 0.42, "bbg_n_length": 1.0},
+def inv(drive=1):
+    """GLBB inverter. The BBG gates sit on A, which equals !Y."""
+    size = sizes("inv", drive)
+    devices = [
+        Device("MN",  NFET_LVT, "Y",  "A", "VSS", BODY,  size.logic_n, LOGIC_LENGTH, "logic"),
+        Device("MP",  PFET,     "Y",  "A", "VDD", BODY,  size.logic_p, LOGIC_LENGTH, "logic"),
+        Device("MBP", PFET_HVT, BODY, "A", "VDD", BODY,  size.bbg_p,   LOGIC_LENGTH, "bbg"),
+        Device("MBN", NFET,     BODY, "A", "VSS", "VSS", size.bbg_n,   size.bbg_n_length, "bbg"),
+    ]
+    return Topology("inv", drive, "glbb", 2, ("A",), ("Y",), devices).check()
+
+
+# ------------------------------------------------------------------------------
+# Forms of the two-input cells
+# ------------------------------------------------------------------------------
+
+# In a two-stage form the first stage makes YN = !Y, an output inverter drives
+# Y, and the BBG sits on YN. In a direct form the network drives Y, and an
+# inverter off the signal path makes YN for the BBG.
+
+def _xor2_two_stage(b):
+    b.inverter("A", "AN")
+    b.inverter("B", "BN")
+    b.gate("YN", parallel(series("A", "BN"), series("AN", "B")))
+    b.inverter("YN", "Y")
+
+
+def _xor2_direct(b):
+    b.inverter("A", "AN")
+    b.inverter("B", "BN")
+    b.gate("Y", parallel(series("A", "B"), series("AN", "BN")))
+    b.inverter("Y", "YN", role="bbg_inverter")
+
+
+def _xor2_kit_like(b):
+    b.gate("NOR", parallel("A", "B"))
+    b.gate("Y", parallel(series("A", "B"), "NOR"))
+    b.inverter("Y", "YN", role="bbg_inverter")
+
+
+def _xnor2_kit_like(b):
+    b.gate("NAND", series("A", "B"))
+    b.gate("Y", series(parallel("A", "B"), "NAND"))
+    b.inverter("Y", "YN", role="bbg_inverter")
+
+
+def _xnor2_two_stage(b):
+    b.inverter("A", "AN")
+    b.inverter("B", "BN")
+    b.gate("YN", parallel(series("A", "B"), series("AN", "BN")))
+    b.inverter("YN", "Y")
+
+
+def _gt1_direct(b):
+    b.inverter("A", "AN")
+    b.gate("Y", parallel("AN", "B"))
+    b.inverter("Y", "YN", role="bbg_inverter")
+
+
+def _gt1_two_stage(b):
+    b.inverter("B", "BN")
+    b.gate("YN", series("A", "BN"))
+    b.inverter("YN", "Y")
+
+
+FORMS = {
+    "xor2":  {"two_stage": _xor2_two_stage, "direct": _xor2_direct, "kit_like": _xor2_kit_like},
+    "xnor2": {"kit_like": _xnor2_kit_like, "two_stage": _xnor2_two_stage},
+    "gt1":   {"direct": _gt1_direct, "two_stage": _gt1_two_stage},
 }
 
 
-def inv(drive=1):
-    """GLBB inverter. The BBG gates sit on A, which equals !Y."""
-    if drive not in INV_SIZES:
-        raise ValueError(f"inv has drives {sorted(INV_SIZES)}, not {drive!r}")
-    size = INV_SIZES[drive]
-    devices = [
-        Device("MN",  NFET_LVT, "Y",  "A", "VSS", "VB",  size["logic_n"], 0.15, "logic"),
-        Device("MP",  PFET,     "Y",  "A", "VDD", "VB",  size["logic_p"], 0.15, "logic"),
-        Device("MBP", PFET_HVT, "VB", "A", "VDD", "VB",  size["bbg_p"],   0.15, "bbg"),
-        Device("MBN", NFET,     "VB", "A", "VSS", "VSS", size["bbg_n"],   size["bbg_n_length"], "bbg"),
-    ]
-    return Topology("inv", drive, "glbb", 2, ("A",), ("Y",), devices).check()
+def form(family, name, drive=1):
+    """GLBB topology of one form of a two-input cell."""
+    try:
+        build = FORMS[family][name]
+    except KeyError:
+        raise ValueError(f"no form {name!r} of cell family {family!r}") from None
+    builder = _Builder(sizes(family, drive))
+    build(builder)
+    builder.bbg("YN")
+    return Topology(family, drive, "glbb", 2, ("A", "B"), ("Y",), builder.devices, name).check()
 
 
 # ------------------------------------------------------------------------------

@@ -33,24 +33,57 @@ def junction(device, terminal):
     return area, perimeter
 
 
+def _device_line(d, body):
+    drain_area, drain_perimeter = junction(d, "drain")
+    source_area, source_perimeter = junction(d, "source")
+    return (f"X{d.name} {d.drain} {d.gate} {d.source} {body} {d.model} "
+            f"W={_number(d.width * d.fingers)} L={_number(d.length)} "
+            f"AD={_number(drain_area)} AS={_number(source_area)} "
+            f"PD={_number(drain_perimeter)} PS={_number(source_perimeter)}")
+
+
+def _checked(topology, view):
+    if not isinstance(topology, Topology):
+        raise TypeError(f"a {view} needs a topology, not {type(topology).__name__}")
+    return topology.check()
+
+
 def cdl_text(topology):
     """CDL subcircuit of one cell; the topology is checked first."""
-    if not isinstance(topology, Topology):
-        raise TypeError(f"a CDL netlist needs a topology, not {type(topology).__name__}")
-    topology.check()
+    _checked(topology, "CDL netlist")
     lines = [
         f"* {topology.cell_name}",
         "* Written by safebody.views.cdl from the cell's topology; do not edit.",
         f".SUBCKT {topology.cell_name} {' '.join(topology.ports)}",
     ]
-    for d in topology.devices:
-        drain_area, drain_perimeter = junction(d, "drain")
-        source_area, source_perimeter = junction(d, "source")
-        lines.append(f"X{d.name} {d.drain} {d.gate} {d.source} {d.body} {d.model} "
-                     f"W={_number(d.width * d.fingers)} L={_number(d.length)} "
-                     f"AD={_number(drain_area)} AS={_number(source_area)} "
-                     f"PD={_number(drain_perimeter)} PS={_number(source_perimeter)}")
+    lines += [_device_line(d, d.body) for d in topology.devices]
     lines.append(f".ENDS {topology.cell_name}")
+    return "\n".join(lines) + "\n"
+
+
+def twin_name(topology):
+    return f"{topology.cell_name}_twin"
+
+
+def twin_text(topology):
+    """Static twin of a GLBB cell, a bench netlist and never a library cell.
+
+    It keeps the logic devices with their sizes and junctions, puts every
+    nfet body on VSS and every pfet body on VDD, and drops the BBG with the
+    inverter that drives it.
+    """
+    _checked(topology, "static twin")
+    if topology.kind != "glbb":
+        raise ValueError(f"{topology.name} is not a GLBB cell, so it has no static twin")
+    name = twin_name(topology)
+    lines = [
+        f"* {name}",
+        "* Static twin written by safebody.views.cdl from the cell's topology; a bench netlist.",
+        f".SUBCKT {name} {' '.join(topology.ports)}",
+    ]
+    lines += [_device_line(d, "VSS" if d.polarity == "n" else "VDD")
+              for d in topology.devices if d.role == "logic"]
+    lines.append(f".ENDS {name}")
     return "\n".join(lines) + "\n"
 
 
