@@ -27,6 +27,9 @@ $(VENV)/installed: pyproject.toml
 
 cells: $(VENV)/installed
 	$(TIMED) cells sh -c '$(SAFEBODY) gen inv --drive 1 --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen xor2 --drive 1 --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen xnor2 --drive 1 --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen gt1 --drive 1 --out $(CELLS_DIR) && \
 	    $(SAFEBODY) gen tap --out $(CELLS_DIR)'
 
 # Committed views, compared with rebuilt ones by signoff's rebuilt check

@@ -1,121 +1,129 @@
 # ==============================================================================
-# test_primitives.py    MOS stacks, fingers and junction areas
+# test_primitives.py    Diffusions, gate contacts, taps and the pocket
 # ==============================================================================
-
-import dataclasses
 
 import pytest
 
 from safebody import circuits
-from safebody.layout.geometry import Drawing
-from safebody.layout.primitives import (GateContact, diffusion_length, draw_mos, draw_stack,
-                                        draw_tap, gate_span_columns)
+from safebody.layout.geometry import Drawing, Rect
+from safebody.layout.primitives import (contact_rows, draw_diffusion, draw_gate_contact, draw_pocket,
+                                        draw_tap)
 from safebody.technology import column_x, rule
-from safebody.views.cdl import junction
-
-PFET = circuits.PFET
-MP   = circuits.inv(1).devices[1]
 
 
 def drawing():
     return Drawing("probe", 10.0, 10.0)
 
 
+def contains(outer, inner, x, y):
+    """Whether OUTER encloses INNER by at least X across and Y along."""
+    return (inner.x0 - outer.x0 >= x - 1e-9 and outer.x1 - inner.x1 >= x - 1e-9
+            and inner.y0 - outer.y0 >= y - 1e-9 and outer.y1 - inner.y1 >= y - 1e-9)
+
+
 # ------------------------------------------------------------------------------
-# Stacks
+# Contacts
 # ------------------------------------------------------------------------------
 
-def test_series_stack_shares_one_diffusion():
+@pytest.mark.parametrize("width, count", [(0.42, 1), (0.84, 2), (0.85, 2), (1.19, 3)])
+def test_licon_count_across_a_diffusion(width, count):
+    # 0.84 less twice 0.06 leaves 0.72, room for two licons 0.34 apart
+    assert len(contact_rows(0.0, width, rule("licon.5c"))) == count
+
+
+def test_no_licon_in_a_sliver():
+    with pytest.raises(ValueError, match="no licon fits"):
+        contact_rows(0.0, 0.28, rule("licon.5c"))
+
+
+# ------------------------------------------------------------------------------
+# Diffusions
+# ------------------------------------------------------------------------------
+
+def test_diffusion_contacts_every_region_column():
     d = drawing()
-    gates = [("A", 0.15), ("B", 0.15), ("C", 0.15)]
-    contacts = [GateContact((0,), 1, "below"), GateContact((1,), 2, "above"), GateContact((2,), 3, "below")]
-    regions, gate_straps = draw_stack(d, PFET, 0.42, 0, 1.0, ["VDD", "N1", "N2", "Y"], gates, {}, contacts)
-    assert len(d.on("diff")) == 1
-    assert [s.column for s in regions] == [0, 1, 2, 3]
-    assert [s.net for s in gate_straps] == ["A", "B", "C"]
+    x0, x1 = column_x(2) - 0.145, column_x(6) + 0.145
+    diff, stubs = draw_diffusion(d, circuits.PFET, 0.84, x0, x1, 1.0, [2, 4, 6])
+    assert d.on("diff") == [diff]
+    assert sorted(stubs) == [2, 4, 6]
+    licons = d.on("licon1")
+    assert len(licons) == 6
+    for column, stub in stubs.items():
+        inside = [r for r in licons if abs(r.centre[0] - column_x(column)) < 1e-9]
+        assert len(inside) == 2
+        for licon in inside:
+            assert contains(diff, licon, rule("licon.5c"), rule("licon.5c"))
+            assert contains(stub, licon, 0.0, rule("li.5"))
 
 
-def test_long_gate_spans_more_columns():
-    assert gate_span_columns(0.15) == 1
-    assert gate_span_columns(1.0) == 3
-
-
-def test_regions_must_fit_gates():
-    with pytest.raises(ValueError, match="needs 3 regions"):
-        draw_stack(drawing(), PFET, 0.42, 0, 1.0, ["A", "B"], [("G", 0.15)] * 2, {},
-                   [GateContact((0, 1), 5, "below")])
-
-
-def test_contact_of_two_nets_is_refused():
-    with pytest.raises(ValueError, match="joins gates of"):
-        draw_stack(drawing(), PFET, 0.42, 0, 1.0, ["A", "B", "C"], [("G", 0.15), ("H", 0.15)], {},
-                   [GateContact((0, 1), 5, "below")])
-
-
-def test_gate_without_contact_is_refused():
-    with pytest.raises(ValueError, match="exactly one gate contact"):
-        draw_stack(drawing(), PFET, 0.42, 0, 1.0, ["A", "B", "C"], [("G", 0.15)] * 2, {},
-                   [GateContact((0,), 5, "below")])
-
-
-def test_unknown_contact_side_is_refused():
-    with pytest.raises(ValueError, match="side"):
-        draw_stack(drawing(), PFET, 0.42, 0, 1.0, ["A", "B"], [("G", 0.15)], {},
-                   [GateContact((0,), 5, "left")])
-
-
-# ------------------------------------------------------------------------------
-# Fingers
-# ------------------------------------------------------------------------------
-
-def test_fingers_alternate_and_share_one_bar():
-    device = dataclasses.replace(MP, fingers=3)
+def test_diffusion_implants():
     d = drawing()
-    straps = draw_mos(d, device, 2, 2.0, "source", {}, 6, "below")
-    assert [t for t, _ in straps] == ["source", "drain", "source", "drain", "gate"]
-    bar = [r for r in d.on("poly") if r.width > 1.0]
-    assert len(bar) == 1
-    assert bar[0].x0 < column_x(2) + 0.3 and bar[0].x1 >= column_x(6)
-    assert 2.0 - bar[0].y1 >= rule("poly.4")
+    diff, _ = draw_diffusion(d, circuits.PFET_HVT, 0.42, column_x(3) - 0.145, column_x(3) + 0.145, 1.0, [3])
+    (psdm,) = d.on("psdm")
+    (hvtp,) = d.on("hvtp")
+    assert contains(psdm, diff, rule("nsd.5a"), rule("nsd.5a"))
+    assert contains(hvtp, diff, rule("hvtp.3"), rule("hvtp.3"))
+    assert not d.on("nsdm") and not d.on("lvtn")
 
 
-def test_left_region_must_be_source_or_drain():
-    with pytest.raises(ValueError, match="source or a drain"):
-        draw_mos(drawing(), MP, 2, 2.0, "gate", {}, 6, "below")
+def test_row_implant_is_left_to_the_row():
+    d = drawing()
+    draw_diffusion(d, circuits.NFET_LVT, 0.42, column_x(3) - 0.145, column_x(3) + 0.145, 1.0, [3], threshold=False)
+    assert d.on("nsdm") and not d.on("lvtn")
+
+
+def test_contact_outside_its_diffusion_is_refused():
+    with pytest.raises(ValueError, match="column 5 is not enclosed"):
+        draw_diffusion(drawing(), circuits.PFET, 0.42, column_x(2) - 0.145, column_x(4) + 0.145, 1.0, [2, 5])
 
 
 # ------------------------------------------------------------------------------
-# Junction areas, by hand
+# Gate contacts
 # ------------------------------------------------------------------------------
 
-def test_end_diffusion_lengths():
-    # (0.46 - 0.15) / 2 + 0.085 + 0.06 and (1.38 - 1.0) / 2 + 0.085 + 0.06
-    assert diffusion_length(0.15) == pytest.approx(0.30)
-    assert diffusion_length(1.0) == pytest.approx(0.335)
-
-
-def test_one_finger_junction():
-    # 0.84 x 0.30 and 2 x (0.84 + 0.30)
-    assert junction(MP, "drain") == pytest.approx((0.252, 2.28))
-    assert junction(MP, "source") == pytest.approx((0.252, 2.28))
-
-
-def test_two_finger_junction():
-    # the shared drain is 0.46 - 0.15 = 0.31 long; Magic gave the same totals
-    device = dataclasses.replace(MP, width=0.42, fingers=2)
-    assert junction(device, "drain") == pytest.approx((0.1302, 1.46))
-    assert junction(device, "source") == pytest.approx((0.252, 2.88))
+def test_gate_contact_enclosures():
+    d = drawing()
+    li = draw_gate_contact(d, column_x(3), 2.0, "A")
+    (licon,) = d.on("licon1")
+    (pad,) = d.on("poly")
+    (npc,) = d.on("npc")
+    assert contains(pad, licon, rule("licon.8a"), rule("licon.8"))
+    assert contains(npc, licon, rule("npc.4"), rule("npc.4"))
+    assert npc.width >= rule("npc.1") and npc.height >= rule("npc.1")
+    assert contains(li, licon, 0.0, rule("li.5"))
+    assert d.on("li1", "A") == [li]
 
 
 # ------------------------------------------------------------------------------
 # Taps
 # ------------------------------------------------------------------------------
 
-def test_tap_meets_area_and_enclosure():
+@pytest.mark.parametrize("polarity, implant", [("n", "nsdm"), ("p", "psdm")])
+def test_tap_meets_area_and_enclosure(polarity, implant):
     d = drawing()
-    tap, strap = draw_tap(d, "n", 1.0, 1.0, "VB")
+    tap, li = draw_tap(d, polarity, 1.0, 1.0, "VB")
     assert tap.width * tap.height >= rule("nsd.10b")
     (licon,) = d.on("licon1")
     assert licon.y0 - tap.y0 >= rule("licon.7") - 1e-9
-    assert len(d.on("nsdm")) == 1 and not d.on("psdm")
-    assert strap.net == "VB"
+    assert licon.x0 - tap.x0 >= rule("licon.5a") - 1e-9
+    assert len(d.on(implant)) == 1
+    assert d.on("li1", "VB") == [li]
+
+
+# ------------------------------------------------------------------------------
+# Pocket
+# ------------------------------------------------------------------------------
+
+def test_pocket_ring_has_one_hole():
+    d = drawing()
+    dnwell, ring, hole = Rect(2, 2, 8, 8), Rect(1.6, 1.6, 8.4, 8.4), Rect(3.03, 3.03, 6.97, 6.97)
+    draw_pocket(d, dnwell, ring, hole)
+    assert d.on("dnwell") == [dnwell]
+    bars = d.on("nwell")
+    assert len(bars) == 4
+    assert not any(bar.overlaps(hole) for bar in bars)
+
+
+def test_ring_inside_the_deep_nwell_is_refused():
+    with pytest.raises(ValueError, match="overlap the deep nwell edge"):
+        draw_pocket(drawing(), Rect(2, 2, 8, 8), Rect(2.1, 1.6, 8.4, 8.4), Rect(3.03, 3.03, 6.97, 6.97))

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from safebody import circuits, spice
-from safebody.views.cdl import cdl_text, junction
+from safebody import cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,7 +26,7 @@ junctions = load("junction_count")
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("cdl") / "safebody__inv_1.cdl"
-    path.write_text(cdl_text(circuits.inv(1)))
+    path.write_text(cells.inv(1).views()[".cdl"])
     return path
 
 
@@ -44,7 +43,7 @@ def test_junction_current_equals_a_lone_device(netlist, tmp_path):
     once, twice = figures["once"], figures["twice"]
 
     # the same junction, biased alone at the solved VB
-    area, perimeter = junction(circuits.inv(1).devices[0], "source")
+    area, perimeter = cells.inv(1).junctions[("MN", "source")]
     lone = device_deck(junctions.CORNER, [
         f"VB B 0 {once['vb']}",
         "VD D 0 {vdd}",

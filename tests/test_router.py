@@ -5,7 +5,8 @@
 import pytest
 
 from safebody.layout.geometry import Drawing
-from safebody.layout.router import Pin, RoutingError, route_channel, usable_tracks
+from safebody.layout import router
+from safebody.layout.router import Channel, Drop, Pin, RoutingError, route_channel, usable_tracks
 from safebody.technology import column_x, rule, snap, track_y
 
 TOP         = 3.0
@@ -160,13 +161,11 @@ def test_two_nets_on_one_column_side_raise():
         route(pins)
 
 
-def test_straight_net_sharing_its_column_raises():
-    pins = [
-        Pin("VSS", 4, "bottom", 0.0, via=False),
-        pin("a", 4, "top"), pin("a", 6, "bottom"),
-    ]
-    with pytest.raises(RoutingError, match="straight net VSS shares column 4"):
-        route(pins)
+def test_drop_sharing_its_column_raises():
+    pins = (pin("a", 4, "top"), pin("a", 6, "bottom"))
+    channel = Channel("lower", pins, 0.5, 2.8, drops=(Drop("VSS", 4, TOP, 0.0),))
+    with pytest.raises(RoutingError, match="drop of VSS shares column 4 with"):
+        router.route(channel)
 
 
 def test_pin_on_left_side_raises():

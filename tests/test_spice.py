@@ -2,14 +2,15 @@
 # test_spice.py    Body levels of inv_1's CDL in ngspice
 # ==============================================================================
 
+import os
+import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from safebody import circuits, spice
-from safebody.views.cdl import cdl_text
+from safebody import cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "safebody__inv_1"
@@ -18,7 +19,7 @@ CELL = "safebody__inv_1"
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     path = tmp_path_factory.mktemp("cdl") / f"{CELL}.cdl"
-    path.write_text(cdl_text(circuits.inv(1)))
+    path.write_text(cells.inv(1).views()[".cdl"])
     return path
 
 
@@ -79,7 +80,8 @@ def levels(netlist, bare_netlist, tmp_path_factory):
         ("tt_027C", "1e-18"): (spice.CORNERS["tt_027C"], "1e-18"),
         ("ss_m40C", "1e-12"): (spice.CORNERS["ss_m40C"], "1e-12"),
     }
-    with ThreadPoolExecutor(max_workers=8) as pool:
+    # the gmin runs, then the settle, bare, cold and hot runs
+    with ThreadPoolExecutor(max_workers=spice.workers(len(jobs) + 4)) as pool:
         futures = {key: pool.submit(spice.body_levels, netlist, CELL, corner, folder / f"{key[0]}_{key[1]}", gmin)
                    for key, (corner, gmin) in jobs.items()}
         settle = pool.submit(spice.run, settle_deck(netlist, spice.CORNERS["tt_027C"], "2m"),
@@ -164,8 +166,38 @@ def test_corners_equal_the_locked_limits():
 
 
 def test_garbled_deck_fails(tmp_path):
-    with pytest.raises(spice.SpiceError):
-        spice.run("* garbled\nR1 a\n.op\n.end\n", tmp_path, ("x",))
+    # ngspice's own message, never the runner's for a missing ngspice
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = "* garbled\nX1 a b nosub\nR1 a 0 1k\n.op\n.end\n"
+    with pytest.raises(spice.SpiceError, match="exited with 1: Error: unknown subckt: x1 a b nosub"):
+        spice.run(deck, tmp_path, ("x",))
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run("* any\n.end\n", tmp_path / "run", ("x",))
+
+
+def test_hung_run_is_killed(tmp_path):
+    # a trillion steps of 1 ps cannot end within a guard of 1 s
+    deck = ("* hang\nV1 a 0 SIN(0 1 1meg)\nR1 a b 1k\nC1 b 0 1n\n.tran 1p 1 0 1p\n"
+            ".control\nset num_threads=1\nsave b\nrun\necho \"x = 1\"\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match=f"ngspice did not finish in {tmp_path} within the hang guard of 1 s"):
+        spice.run(deck, tmp_path, ("x",), hang_seconds=1)
+    assert (tmp_path / "ngspice.log").is_file()
+    assert not [pid for pid in os.listdir("/proc") if pid.isdigit() and _cwd(pid) == tmp_path]
+
+
+def _cwd(pid):
+    try:
+        return Path(os.readlink(f"/proc/{pid}/cwd"))
+    except OSError:
+        return None
+
+
+def test_default_guard_is_far_above_a_run():
+    assert spice.HANG_SECONDS >= 3600
 
 
 def test_missing_figure_fails(tmp_path):
@@ -183,6 +215,57 @@ def test_repeated_figure_fails(tmp_path):
 def test_figure_is_read(tmp_path):
     deck = "* one\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"x = $&v(a)\"\n.endc\n.end\n"
     assert spice.run(deck, tmp_path, ("x",)) == {"x": 1.0}
+
+
+def test_figure_named_error_is_read(tmp_path):
+    deck = ("* error figures\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n"
+            "echo \"bbg.vh_error_mv = 3.2\"\necho \"vh_error = 1e-3\"\n.endc\n.end\n")
+    assert spice.run(deck, tmp_path, ("bbg.vh_error_mv", "vh_error")) == {"bbg.vh_error_mv": 3.2, "vh_error": 1e-3}
+
+
+def test_error_line_fails_beside_a_figure(tmp_path):
+    # ngspice exits with 0 when a meas fails
+    deck = ("* failed meas\nV1 a 0 PWL(0 0 1u 1)\nR1 a 0 1k\n.tran 10n 1u\n.control\nrun\n"
+            "meas tran v_at find v(a) at=0.5u\nmeas tran v_late find v(a) at=5u\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="reported: Error: measure  v_late  find\\(AT\\) : out of interval"):
+        spice.run(deck, tmp_path, ("v_at",))
+
+
+def test_failure_lines_exclude_figures_and_title():
+    log = ("Circuit: * bbg error bench\nvh_error = 1e-3\nbbg.vh_error_mv = 3.2\n"
+           "Error: unknown subckt: x1\nerror_count = 1.2.3\n")
+    assert spice.failures(log) == ["Error: unknown subckt: x1", "error_count = 1.2.3"]
+
+
+def test_measure_at_and_when_are_read(tmp_path):
+    deck = ("* meas\nV1 a 0 PWL(0 0 1u 1)\nR1 a 0 1k\n.tran 10n 1u\n.control\nrun\n"
+            "meas tran v_at find v(a) at=0.5u\n"
+            "meas tran t_when when v(a)=0.3 rise=1\n"
+            "meas tran v_when find v(a) when v(a)=0.3 rise=1\n"
+            "meas tran v_max max v(a)\n"
+            "meas tran v_avg avg v(a) from=0 to=1u\n"
+            ".endc\n.end\n")
+    figures = spice.run(deck, tmp_path, ("v_at", "t_when", "v_when", "v_max", "v_avg"))
+    assert figures == pytest.approx({"v_at": 0.5, "t_when": 0.3e-6, "v_when": 0.3, "v_max": 1.0, "v_avg": 0.5},
+                                    rel=1e-3)
+
+
+def test_measure_lines_as_ngspice_prints_them():
+    # in the form that ngspice-45 prints for find at, when, max, avg and trig-targ
+    lines = [
+        ("v_at                =  5.000000e-01", "v_at", "5.000000e-01"),
+        ("t_when              =   3.00000e-07", "t_when", "3.00000e-07"),
+        ("vmax                =  1.000000e+00 at=  1.000000e-06", "vmax", "1.000000e+00"),
+        ("vavg                =  5.000000e-01 from=  0.000000e+00 to=  1.000000e-06", "vavg", "5.000000e-01"),
+        ("t                   =  5.000000e-07 targ=  7.500000e-07 trig=  2.500000e-07", "t", "5.000000e-07"),
+    ]
+    for line, name, value in lines:
+        match = spice.FIGURE.match(line)
+        assert match and match.group(1, 2) == (name, value), line
+
+
+def test_measure_with_an_unknown_suffix_is_not_read():
+    assert not spice.FIGURE.match("v = 1.0 at= 2.0 nokit= 3.0")
 
 
 def test_measure_with_trig_and_targ_is_read(tmp_path):
@@ -217,3 +300,24 @@ def test_wrong_kit_fails(monkeypatch):
 def test_unknown_process_fails():
     with pytest.raises(spice.SpiceError, match="unknown process"):
         spice.header(spice.Corner("nokit_corner", "xx", 0.5, 27))
+
+
+# ------------------------------------------------------------------------------
+# Pool size
+# ------------------------------------------------------------------------------
+
+def test_pool_is_capped_by_the_cores(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.workers(8) == 2
+
+
+def test_pool_is_capped_by_the_jobs(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert spice.workers(3) == 3
+    assert spice.workers(1) == 1
+
+
+@pytest.mark.parametrize("jobs", [0, -1, None, True, 2.0])
+def test_pool_without_jobs_is_refused(jobs):
+    with pytest.raises(ValueError, match="at least one job"):
+        spice.workers(jobs)

@@ -79,7 +79,7 @@ def measure(netlist, folder, intervals=INTERVALS):
         raise spice.SpiceError(f"{netlist} is missing; run make cells")
     folder = Path(folder)
     names = ("rise_cross", "y_at_edge", "vb_at_edge", "fall_delay")
-    with ThreadPoolExecutor(max_workers=len(intervals) + 1) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(len(intervals) + 1)) as pool:
         jobs = {key: pool.submit(spice.run, deck(netlist, value), folder / key, names)
                 for key, value in intervals.items()}
         settled = pool.submit(spice.run, settled_deck(netlist), folder / "settled",

@@ -11,8 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from safebody import circuits, spice
-from safebody.views.cdl import junction
+from safebody import cells, spice
 
 CELL    = "safebody__inv_1"
 NETLIST = Path("build/cells") / f"{CELL}.cdl"
@@ -21,7 +20,7 @@ DEVICE  = "m.xdut.xmn.msky130_fd_pr__nfet_01v8_lvt"
 
 
 def deck(netlist, with_diode):
-    area, perimeter = junction(circuits.inv(1).devices[0], "source")
+    area, perimeter = cells.inv(1).junctions[("MN", "source")]
     lines = [
         f".include {netlist.resolve()}",
         "VDD VDD 0 {vdd}",
@@ -29,8 +28,11 @@ def deck(netlist, with_diode):
         "VA A 0 0",
         f"XDUT A Y VDD VSS {CELL}",
     ]
+    # With the diode added, ngspice's gmin and source stepping both failed to
+    # find the operating point; a starting guess for VB lets Newton converge.
     if with_diode:
         lines += [
+            ".nodeset v(xdut.vb)=0.35",
             "VPROBE XDUT.VB ANODE 0",
             f"XD ANODE VSS sky130_fd_pr__diode_pw2nd_05v5 area={area} perim={perimeter}",
         ]
@@ -53,7 +55,7 @@ def measure(netlist, folder):
     if not netlist.is_file():
         raise spice.SpiceError(f"{netlist} is missing; run make cells")
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
         once = pool.submit(spice.run, deck(netlist, False), folder / "once", ("vb", "transistor_junction_na"))
         twice = pool.submit(spice.run, deck(netlist, True), folder / "twice",
                             ("vb", "transistor_junction_na", "diode_na"))

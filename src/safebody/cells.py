@@ -6,7 +6,7 @@ from pathlib import Path
 
 from safebody import circuits
 from safebody.layout.cell import layout
-from safebody.views.cdl import cdl_text
+from safebody.views.cdl import cdl_text, twin_text
 from safebody.views import write_view
 from safebody.views.lef import lef_text, write_site
 from safebody.views.verilog import verilog_text
@@ -17,16 +17,27 @@ SITE_FILE = "safebody_site.lef"
 class Cell:
     def __init__(self, topology):
         self.topology = topology.check()
-        self.drawing = layout(self.topology)
+        self.layout = layout(self.topology)
+        self.drawing = self.layout.drawing
 
     @property
     def name(self):
         return self.topology.cell_name
 
+    @property
+    def junctions(self):
+        """Drain and source areas and perimeters of the layout's devices."""
+        placement = self.layout.placement
+        return placement.junctions() if placement is not None else {}
+
+    def twin(self):
+        """Static twin of a GLBB cell, a bench netlist with this layout's junctions."""
+        return twin_text(self.topology, self.junctions)
+
     def views(self):
         """Text of every view but the GDS, built before anything is written."""
         return {
-            ".cdl": cdl_text(self.topology),
+            ".cdl": cdl_text(self.topology, self.junctions),
             ".lef": lef_text(self.topology, self.drawing),
             ".v":   verilog_text(self.topology),
         }

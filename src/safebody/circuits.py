@@ -289,6 +289,15 @@ FORMS = {
 }
 
 
+# Form of each library cell, picked by the form bench (design review record,
+# case C3).
+PICKED = {
+    "xor2":  "two_stage",
+    "xnor2": "two_stage",
+    "gt1":   "two_stage",
+}
+
+
 def form(family, name, drive=1):
     """GLBB topology of one form of a two-input cell."""
     try:
@@ -311,7 +320,10 @@ def tap():
 
 
 BUILDERS = {
-    "inv": inv,
+    "inv":   inv,
+    "xor2":  lambda drive=1: form("xor2", PICKED["xor2"], drive),
+    "xnor2": lambda drive=1: form("xnor2", PICKED["xnor2"], drive),
+    "gt1":   lambda drive=1: form("gt1", PICKED["gt1"], drive),
     "tap": lambda drive=1: tap() if drive == 1 else _no_drive("tap", drive),
 }
 

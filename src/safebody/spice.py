@@ -4,6 +4,7 @@
 
 import os
 import re
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,34 +64,89 @@ def header(corner, gmin=GMIN, title="safebody bench"):
 # Runner
 # ------------------------------------------------------------------------------
 
-# A figure line, with the trig and targ times that ngspice's meas may append.
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})((?:\s+(?:targ|trig)=\s*{NUMBER})*)\s*$")
+# A figure line, with the suffixes that ngspice's meas may append (trig and
+# targ of a delay, at of a max or min, from and to of an average or integral,
+# with of a max_at).
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUFFIX  = rf"\s+(?:targ|trig|at|from|to|with)=\s*{NUMBER}"
+FIGURE  = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})((?:{SUFFIX})*)\s*$")
 FAILURE = re.compile(r"(error|no convergence|singular matrix|timestep too small|aborted)", re.I)
+TITLE   = re.compile(r"^Circuit: ")
+
+# Guards against a hung ngspice, not a limit on the work.
+HANG_SECONDS = 3600
 
 
-def run(deck, folder, expect):
+def workers(jobs):
+    """Pool size for JOBS runs, at most the cores this process may run on."""
+    if not isinstance(jobs, int) or isinstance(jobs, bool) or jobs < 1:
+        raise ValueError(f"a pool needs at least one job, not {jobs!r}")
+    return min(len(os.sched_getaffinity(0)), jobs)
+
+
+def failures(log):
+    """Lines of LOG that report a failure.
+
+    A figure line is never one, nor the line that echoes the deck's title.
+    """
+    return [line for line in log.splitlines()
+            if FAILURE.search(line) and not FIGURE.match(line) and not TITLE.match(line)]
+
+
+def _kill(process):
+    """Kill ngspice's process group, which it leads from its own session."""
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def run(deck, folder, expect, hang_seconds=HANG_SECONDS):
     """Run DECK in FOLDER with one thread and return the figures it prints.
 
     Every name in EXPECT must be printed once as "name = number"; an error
-    line, a missing or repeated figure or a non-zero exit is an error.
+    line, a missing or repeated figure, a non-zero exit or a run that has
+    not ended after HANG_SECONDS seconds is an error, and a run that has
+    not ended is killed.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # start
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                   start_new_session=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
+
+    # wait, or kill a hung run
+    try:
+        stdout, stderr = process.communicate(timeout=hang_seconds)
+    except subprocess.TimeoutExpired:
+        _kill(process)
+        stdout, stderr = process.communicate()
+        (folder / "ngspice.log").write_text(stdout + stderr)
+        raise SpiceError(f"ngspice did not finish in {folder} within the hang guard of "
+                         f"{hang_seconds} s and was killed; see {folder / 'ngspice.log'}") from None
+    except BaseException:
+        _kill(process)
+        process.communicate()
+        raise
+    log = stdout + stderr
     (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode}; see {folder / 'ngspice.log'}")
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+
+    # exit status and error lines
+    bad = failures(log)
+    if process.returncode != 0:
+        reported = f": {bad[0].strip()}" if bad else ""
+        raise SpiceError(f"ngspice exited with {process.returncode}{reported}; see {folder / 'ngspice.log'}")
     if bad:
-        raise SpiceError(f"ngspice reported: {bad[0].strip()}")
+        raise SpiceError(f"ngspice reported: {bad[0].strip()}; see {folder / 'ngspice.log'}")
+
+    # figures
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)

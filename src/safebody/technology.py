@@ -136,8 +136,11 @@ TRACK_PITCH_X   = 0.46
 TRACK_FIRST_X   = 0.23
 RAIL_WIDTH      = 0.48
 GLBB_ROWS       = 2
-TAP_PITCH       = 28.0
-TAP_CLEAR_SPAN  = 27.5
+
+# Tap columns stand 60 sites apart in a block, so a 2-site tap leaves 58.
+TAP_SITES       = 2
+TAP_PITCH_SITES = 60
+GLBB_MAX_SITES  = TAP_PITCH_SITES - TAP_SITES
 LIBRARY_PREFIX  = "safebody__"
 
 

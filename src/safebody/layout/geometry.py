@@ -103,6 +103,32 @@ class Drawing:
             raise KeyError(f"no layer named {layer!r}")
         self.labels.append(Label(layer, text, snap(x), snap(y)))
 
+    def merge_columns(self, layer):
+        """Merge rectangles of one layer and net that share their x-extent.
+
+        Magic splits a contact where an li1 edge crosses it and then finds
+        the pieces too narrow, so stacked straps and contact pads become one
+        rectangle.
+        """
+        groups = {}
+        kept = []
+        for shape in self.shapes:
+            if shape.layer == layer and shape.net is not None:
+                groups.setdefault((shape.net, shape.rect.x0, shape.rect.x1), []).append(shape.rect)
+            else:
+                kept.append(shape)
+        for (net, x0, x1), rects in groups.items():
+            rects.sort(key=lambda r: r.y0)
+            low, high = rects[0].y0, rects[0].y1
+            for r in rects[1:]:
+                if r.y0 <= high + 1e-9:
+                    high = max(high, r.y1)
+                    continue
+                kept.append(Shape(layer, Rect(x0, low, x1, high), net))
+                low, high = r.y0, r.y1
+            kept.append(Shape(layer, Rect(x0, low, x1, high), net))
+        self.shapes = kept
+
     def on(self, layer, net=None):
         """Rectangles of one layer, optionally of one net."""
         return [s.rect for s in self.shapes

@@ -5,9 +5,12 @@
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from safebody.layout.geometry import Rect, box_around
+from safebody.layout.geometry import Rect
 from safebody.layout.primitives import mcon, mcon_half
 from safebody.technology import column_x, rule, snap, track_y
+
+# Every track a channel may hold lies between these indices.
+TRACK_RANGE = range(0, 64)
 
 
 class RoutingError(Exception):
@@ -19,8 +22,35 @@ class Pin:
     net:    str
     column: int
     side:   str            # top or bottom edge of the channel
-    y:      float          # end of the pin's li1 strap, or the rail's centre
+    y:      float          # end of the pin's li1 strap
     via:    bool = True    # False where the pin is a met1 rail
+
+
+@dataclass(frozen=True)
+class Drop:
+    """A strap that goes straight through the channel to a rail on met1."""
+    net:     str
+    column:  int
+    y:       float         # end of the strap at the channel's top edge
+    rail:    float         # centre of the rail below
+
+
+@dataclass(frozen=True)
+class Obstacle:
+    """li1 under the channel that a trunk crossing its columns must clear."""
+    x0:   float
+    x1:   float
+    top:  float
+
+
+@dataclass(frozen=True)
+class Channel:
+    name:       str
+    pins:       tuple
+    low:        float              # least trunk centre
+    high:       float              # greatest trunk centre
+    drops:      tuple = ()
+    obstacles:  tuple = ()
 
 
 @dataclass
@@ -39,36 +69,71 @@ class Routing:
     trunks:   dict = field(default_factory=dict)    # net -> li1 rectangles
 
 
+def clearance():
+    """Least distance from a pin's strap end to a trunk's centre."""
+    return snap(max(rule("li.3"), rule("ct.2")) + mcon_half())
+
+
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
 
-def usable_tracks(pins):
-    """Horizontal tracks that clear every pin's strap end and contact."""
-    half = mcon_half()
-    clear = max(rule("li.3"), rule("ct.2")) + half
+def simple_channel(pins, name="channel"):
+    """A channel bounded by its pins alone, as the cell's first router had."""
+    pins = list(dict.fromkeys(pins))
+    clear = clearance()
     tops = [p.y for p in pins if p.side == "top"]
     bottoms = [p.y for p in pins if p.side == "bottom"]
     if not tops or not bottoms:
         raise RoutingError("a channel needs pins on both edges")
-    upper = snap(min(tops) - clear)
-    lower = snap(max(bottoms) + clear)
-    tracks = [j for j in range(0, 64) if lower - 1e-9 <= track_y(j) <= upper + 1e-9]
+    return Channel(name, tuple(pins), snap(max(bottoms) + clear), snap(min(tops) - clear))
+
+
+def usable_tracks(pins):
+    """Horizontal tracks that clear every pin's strap end and contact."""
+    channel = simple_channel(pins)
+    tracks = _tracks(channel)
     if not tracks:
-        raise RoutingError(f"no track between {lower} and {upper}")
+        raise RoutingError(f"no track between {channel.low} and {channel.high}")
     return tracks
 
 
-def route_channel(drawing, pins, dogleg=True):
-    """Route PINS through the channel between their strap ends.
+def _tracks(channel):
+    return [j for j in TRACK_RANGE if channel.low - 1e-9 <= track_y(j) <= channel.high + 1e-9]
 
-    Trunks run on li1 along the horizontal tracks, and branches on met1 along
-    the pin columns, joined by mcon. A net whose pins share one column gets a
-    straight branch and no trunk.
+
+def _allowed(channel, segment, tracks):
+    """Tracks on which SEGMENT's trunk clears the pins and obstacles it crosses."""
+    clear = clearance()
+    half = mcon_half()
+    x0 = column_x(segment.left) - half
+    x1 = column_x(segment.right) + half
+    low, high = channel.low, channel.high
+    for p in channel.pins:
+        if segment.left <= p.column <= segment.right and p.via:
+            if p.side == "top":
+                high = min(high, p.y - clear)
+            else:
+                low = max(low, p.y + clear)
+    for o in channel.obstacles:
+        if o.x0 - rule("li.3") < x1 and x0 < o.x1 + rule("li.3"):
+            low = max(low, o.top + clear)
+    return [j for j in tracks if low - 1e-9 <= track_y(j) <= high + 1e-9]
+
+
+def route(channel, dogleg=True):
+    """Tracks for the trunks of CHANNEL, or a RoutingError that names it.
+
+    Trunks run on li1 along the horizontal tracks, and branches on met1
+    along the pin columns, joined by mcon. A net whose pins share one column
+    gets a straight branch and no trunk, and a net with one pin gets
+    nothing here.
     """
-    pins = list(dict.fromkeys(pins))
-    _check_pins(pins)
-    tracks = usable_tracks(pins)
+    pins = list(dict.fromkeys(channel.pins))
+    _check_pins(pins, channel)
+    tracks = _tracks(channel)
+    if not tracks:
+        raise RoutingError(f"the {channel.name} channel holds no track between {channel.low} and {channel.high}")
     by_net = defaultdict(list)
     for p in pins:
         by_net[p.net].append(p)
@@ -77,25 +142,39 @@ def route_channel(drawing, pins, dogleg=True):
     trunked = {}
     for net, net_pins in sorted(by_net.items()):
         columns = sorted({p.column for p in net_pins})
-        if len(columns) == 1:
-            routing.straight.append(net)
-        else:
+        if len(columns) > 1:
             trunked[net] = columns
+        elif len(net_pins) > 1:
+            routing.straight.append(net)
 
-    segments = _segments(trunked, split=False)
-    graph = _constraints(segments, pins)
-    if _has_cycle(graph) and dogleg:
-        segments = _segments(trunked, split=True)
+    attempts = [False, True] if dogleg else [False]
+    problem = None
+    for split in attempts:
+        segments = _segments(trunked, split)
         graph = _constraints(segments, pins)
-    if _has_cycle(graph):
-        raise RoutingError("the vertical constraints form a cycle that doglegs do not break")
-    _assign(segments, graph, tracks)
-    routing.segments = segments
-    _draw(drawing, pins, routing)
+        if _has_cycle(graph):
+            problem = "the vertical constraints form a cycle that doglegs do not break" if split else \
+                      "the vertical constraints form a cycle"
+            continue
+        allowed = [_allowed(channel, s, tracks) for s in segments]
+        for order in _orders(segments, allowed):
+            if _assign(segments, graph, allowed, order):
+                routing.segments = segments
+                return routing
+        missing = sorted({s.net for s in segments if s.track is None})
+        problem = f"{len(tracks)} tracks do not hold the nets {missing}"
+    raise RoutingError(f"the {channel.name} channel: {problem}")
+
+
+def route_channel(drawing, pins, dogleg=True, name="channel"):
+    """Route PINS in a channel bounded by them, and draw the result."""
+    channel = simple_channel(pins, name)
+    routing = route(channel, dogleg)
+    draw(drawing, channel, routing)
     return routing
 
 
-def _check_pins(pins):
+def _check_pins(pins, channel):
     seen = {}
     for p in pins:
         if p.side not in ("top", "bottom"):
@@ -107,14 +186,10 @@ def _check_pins(pins):
     by_column = defaultdict(set)
     for p in pins:
         by_column[p.column].add(p.net)
-    nets_in_column = defaultdict(set)
-    for p in pins:
-        nets_in_column[p.net].add(p.column)
-    for net, columns in nets_in_column.items():
-        if len(columns) == 1:
-            column = next(iter(columns))
-            if by_column[column] != {net}:
-                raise RoutingError(f"straight net {net} shares column {column} with {sorted(by_column[column] - {net})}")
+    for d in channel.drops:
+        if by_column[d.column] - {d.net}:
+            raise RoutingError(f"the {channel.name} channel: drop of {d.net} shares column {d.column} "
+                               f"with {sorted(by_column[d.column] - {d.net})}")
 
 
 def _segments(trunked, split):
@@ -157,23 +232,38 @@ def _has_cycle(graph):
     return any(node not in state and visit(node) for node in graph)
 
 
-def _assign(segments, graph, tracks):
+def _orders(segments, allowed):
+    """Orders in which to offer segments to each track.
+
+    Left edge first, as the classic router does; then the segments that
+    may not go low first, so that obstacles do not strand them.
+    """
+    indices = range(len(segments))
+    left_edge = sorted(indices, key=lambda i: (segments[i].left, segments[i].right, segments[i].net))
+    floors = sorted(indices, key=lambda i: (-min(allowed[i], default=0), segments[i].left,
+                                            segments[i].right, segments[i].net))
+    return [left_edge] if floors == left_edge else [left_edge, floors]
+
+
+def _assign(segments, graph, allowed, order):
     """Left-edge assignment from the top track down.
 
     A segment that must lie above another keeps one free track between them,
     since two met1 contact pads on neighbouring tracks of one column would
     come closer than m1.2.
     """
+    for s in segments:
+        s.track = None
     above = defaultdict(set)
     for i, below in graph.items():
         for j in below:
             above[j].add(i)
-    order = sorted(range(len(segments)), key=lambda i: (segments[i].left, segments[i].right, segments[i].net))
-    for track in sorted(tracks, reverse=True):
+    tracks = sorted({j for a in allowed for j in a}, reverse=True)
+    for track in tracks:
         placed = []
         for i in order:
             segment = segments[i]
-            if segment.track is not None:
+            if segment.track is not None or track not in allowed[i]:
                 continue
             if any(segments[k].track is None or segments[k].track < track + 2 for k in above[i]):
                 continue
@@ -182,9 +272,8 @@ def _assign(segments, graph, tracks):
             segment.track = track
             placed.append(segment)
         if all(s.track is not None for s in segments):
-            return
-    missing = sorted({s.net for s in segments if s.track is None})
-    raise RoutingError(f"{len(tracks)} tracks do not hold the nets {missing}")
+            return True
+    return all(s.track is not None for s in segments)
 
 
 def _clash(a, b):
@@ -197,7 +286,9 @@ def _clash(a, b):
 # Drawing
 # ------------------------------------------------------------------------------
 
-def _draw(drawing, pins, routing):
+def draw(drawing, channel, routing):
+    """Trunks, branches and contacts of a routed channel, and its drops."""
+    pins = list(dict.fromkeys(channel.pins))
     half = mcon_half()
     trunk_y = defaultdict(list)
     for s in routing.segments:
@@ -217,6 +308,8 @@ def _draw(drawing, pins, routing):
                 continue
             _branch(drawing, p.net, x, min(ends), max(ends), [q for q in pins if q.net == p.net])
             continue
+        if (p.net, p.column) not in trunk_y:
+            continue
         ys = sorted(set(trunk_y[(p.net, p.column)]))
         for y in ys:
             if (p.net, p.column, y) not in contacts:
@@ -224,6 +317,11 @@ def _draw(drawing, pins, routing):
                 contacts.add((p.net, p.column, y))
         far = min(ys) if p.side == "top" else max(ys)
         _branch(drawing, p.net, x, min(far, p.y), max(far, p.y), [p])
+
+    for d in channel.drops:
+        top = Pin(d.net, d.column, "top", d.y)
+        rail = Pin(d.net, d.column, "bottom", d.rail, via=False)
+        _branch(drawing, d.net, column_x(d.column), d.rail, d.y, [top, rail])
 
 
 def _branch(drawing, net, x, y_low, y_high, pins):
