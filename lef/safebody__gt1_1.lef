@@ -59,12 +59,13 @@ MACRO safebody__gt1_1
     PORT
       LAYER li1 ;
         RECT 7.045 3.99 7.215 4.895 ;
-        RECT 9.805 -0.085 9.975 0.69 ;
+        RECT 9.805 0.36 9.975 0.69 ;
         RECT 9.805 3.99 9.975 4.895 ;
       LAYER met1 ;
         RECT 0 -0.24 17.48 0.24 ;
         RECT 0 10.64 17.48 11.12 ;
-        RECT 9.745 -0.115 10.035 0.115 ;
+        RECT 9.745 0.41 10.035 0.64 ;
+        RECT 9.745 0 10.035 0.64 ;
         RECT 6.985 3.96 7.275 4.19 ;
         RECT 6.985 -0.115 7.275 4.19 ;
         RECT 9.745 3.96 10.035 4.19 ;

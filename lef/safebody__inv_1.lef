@@ -59,12 +59,13 @@ MACRO safebody__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 6.125 -0.085 6.295 0.69 ;
+        RECT 6.125 0.36 6.295 0.69 ;
         RECT 6.125 3.99 6.295 4.895 ;
       LAYER met1 ;
         RECT 0 -0.24 13.8 0.24 ;
         RECT 0 10.64 13.8 11.12 ;
-        RECT 6.065 -0.115 6.355 0.115 ;
+        RECT 6.065 0.41 6.355 0.64 ;
+        RECT 6.065 0 6.355 0.64 ;
         RECT 6.065 3.96 6.355 4.19 ;
         RECT 6.065 -0.115 6.355 4.19 ;
     END

@@ -16,10 +16,11 @@ MACRO safebody__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.375 4.755 0.545 5.525 ;
+        RECT 0.375 4.755 0.545 5.085 ;
       LAYER met1 ;
         RECT 0 5.2 0.92 5.68 ;
-        RECT 0.315 5.325 0.605 5.555 ;
+        RECT 0.315 4.805 0.605 5.035 ;
+        RECT 0.315 4.805 0.605 5.44 ;
     END
   END VDD
   PIN VSS
@@ -28,10 +29,11 @@ MACRO safebody__tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.375 -0.085 0.545 0.685 ;
+        RECT 0.375 0.355 0.545 0.685 ;
       LAYER met1 ;
         RECT 0 -0.24 0.92 0.24 ;
-        RECT 0.315 -0.115 0.605 0.115 ;
+        RECT 0.315 0.405 0.605 0.635 ;
+        RECT 0.315 0 0.605 0.635 ;
     END
   END VSS
 END safebody__tap_1

@@ -80,12 +80,13 @@ MACRO safebody__xor2_1
       LAYER li1 ;
         RECT 6.125 3.99 6.295 4.895 ;
         RECT 8.885 3.99 9.055 4.895 ;
-        RECT 13.485 -0.085 13.655 0.69 ;
+        RECT 13.485 0.36 13.655 0.69 ;
         RECT 13.485 3.99 13.655 4.895 ;
       LAYER met1 ;
         RECT 0 -0.24 21.16 0.24 ;
         RECT 0 10.64 21.16 11.12 ;
-        RECT 13.425 -0.115 13.715 0.115 ;
+        RECT 13.425 0.41 13.715 0.64 ;
+        RECT 13.425 0 13.715 0.64 ;
         RECT 6.065 3.96 6.355 4.19 ;
         RECT 6.065 -0.115 6.355 4.19 ;
         RECT 8.825 3.96 9.115 4.19 ;

@@ -3,9 +3,12 @@
 # ==============================================================================
 #
 # The output rises from a settled low state, with VB near 0 V, and the input
-# rises again after each interval. Run from the project's root with
+# rises again after each interval. The two shortest intervals are those that
+# a first run of the rise gives: Y at half supply, and Y within 2% of VDD.
+# Run from the project's root with
 # PYTHONPATH=src .venv/bin/python benches/review/history_interval.py
 
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,9 +20,8 @@ NETLIST  = Path("build/cells") / f"{CELL}.cdl"
 LOAD     = "8f"
 CORNER   = spice.CORNERS["ss_m40C"]
 FIRST    = 1e-6        # input falls here
-INTERVALS = {          # from the input's fall to its rise
-    "shortest": 53e-9,
-    "full":     210e-9,
+FULL     = 0.98        # share of VDD at which Y has swung fully
+LONGER   = {           # from the input's fall to its rise
     "long":     2e-6,
     "longer":   20e-6,
 }
@@ -72,20 +74,46 @@ def settled_deck(netlist):
     return spice.header(CORNER, title=f"{CELL} fall from a settled body") + "\n".join(lines) + "\n"
 
 
-def measure(netlist, folder, intervals=INTERVALS):
+def rise_deck(netlist):
+    source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0"
+    lines = circuit(netlist, source) + [
+        f".tran 1n {FIRST + 20e-6}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "meas tran half when v(y)=0.25 rise=1",
+        f"meas tran full when v(y)={FULL * CORNER.vdd} rise=1",
+        ".endc",
+        ".end",
+    ]
+    return spice.header(CORNER, title=f"{CELL} rise from a settled body") + "\n".join(lines) + "\n"
+
+
+def measured_intervals(netlist, folder):
+    """Intervals to the rise's half-supply and full-swing times, to the next ns."""
+    rise = spice.run(rise_deck(netlist), Path(folder) / "rise", ("half", "full"))
+    found = {key: math.ceil((rise[key] - FIRST) * 1e9) * 1e-9 for key in ("half", "full")}
+    return {"shortest": found["half"], "full": found["full"], **LONGER}
+
+
+def measure(netlist, folder, chosen=None):
     """Figures of the settled fall and of the fall after each interval."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise spice.SpiceError(f"{netlist} is missing; run make cells")
     folder = Path(folder)
+    if chosen is None:
+        chosen = measured_intervals(netlist, folder)
     names = ("rise_cross", "y_at_edge", "vb_at_edge", "fall_delay")
-    with ThreadPoolExecutor(max_workers=spice.workers(len(intervals) + 1)) as pool:
+    with ThreadPoolExecutor(max_workers=spice.workers(len(chosen) + 1)) as pool:
         jobs = {key: pool.submit(spice.run, deck(netlist, value), folder / key, names)
-                for key, value in intervals.items()}
+                for key, value in chosen.items()}
         settled = pool.submit(spice.run, settled_deck(netlist), folder / "settled",
                               ("y_at_edge", "vb_at_edge", "vb_at_cross", "fall_delay"))
         results = {key: job.result() for key, job in jobs.items()}
         results["settled"] = settled.result()
+    for key, value in chosen.items():
+        results[key]["interval"] = value
     return results
 
 
@@ -100,9 +128,9 @@ def main():
     print(f"settled.vb = {base['vb_at_edge']:.4f}")
     print(f"settled.vb_at_cross = {base['vb_at_cross']:.4f}")
     print(f"settled.fall_delay_ns = {base['fall_delay'] * 1e9:.2f}")
-    for key, value in INTERVALS.items():
+    for key in ("shortest", "full", *LONGER):
         r = results[key]
-        print(f"{key}.interval_ns = {value * 1e9:.1f}")
+        print(f"{key}.interval_ns = {r['interval'] * 1e9:.1f}")
         print(f"{key}.y_at_edge = {r['y_at_edge']:.4f}")
         print(f"{key}.vb_at_edge = {r['vb_at_edge']:.4f}")
         print(f"{key}.fall_delay_ns = {r['fall_delay'] * 1e9:.2f}")

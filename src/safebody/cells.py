@@ -58,6 +58,18 @@ def inv(drive=1):
     return Cell(circuits.inv(drive))
 
 
+def xor2(drive=1):
+    return Cell(circuits.topology("xor2", drive))
+
+
+def xnor2(drive=1):
+    return Cell(circuits.topology("xnor2", drive))
+
+
+def gt1(drive=1):
+    return Cell(circuits.topology("gt1", drive))
+
+
 def tap():
     return Cell(circuits.tap())
 

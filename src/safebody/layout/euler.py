@@ -121,7 +121,7 @@ def stages(devices):
     groups = {}
     for d in devices:
         groups.setdefault(find(d.name), []).append(d)
-    return [groups[key] for key in sorted(groups, key=lambda k: [d.name for d in devices].index(k))]
+    return list(groups.values())
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,10 @@ The following cells are built. Every other cell of the plan is listed in `signof
 
 | cell | function | rows | size (um) |
 |---|---|---|---|
-| safebody__inv_1 | Y = !A, GLBB | 2 | 13.34 by 10.88 |
+| safebody__inv_1 | Y = !A, GLBB | 2 | 13.80 by 10.88 |
+| safebody__xor2_1 | Y = A ^ B, GLBB | 2 | 21.16 by 10.88 |
+| safebody__xnor2_1 | Y = !(A ^ B), GLBB | 2 | 21.16 by 10.88 |
+| safebody__gt1_1 | Y = A & !B, GLBB | 2 | 17.48 by 10.88 |
 | safebody__tap_1 | substrate tap to VSS, rail nwell tap to VDD | 1 | 0.92 by 5.44 |
 
 ## 2. Use
@@ -20,11 +23,11 @@ Two commands set up and use a fresh clone. `make lib` installs the package into 
 
 The package is also used from the shell or from Python.
 
-    safebody gen inv --drive 1 --out build/cells
+    safebody gen xor2 --drive 1 --out build/cells
     safebody gen tap --out build/cells
 
     from safebody import cells
-    cells.inv(drive=1).write("build/cells")
+    cells.xor2(drive=1).write("build/cells")
 
 `make views` copies the built LEF, CDL and Verilog views into `lef/`, `cdl/` and `verilog/`, where they are committed and compared with each rebuilt view.
 
@@ -34,4 +37,4 @@ The project needs the `signoff` command of the machine, which is the project's s
 
 ## 4. Machine
 
-The project uses these tools where the machine provides them: Python 3.11, ngspice, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`. The package itself needs gdstk and, for the tests, pytest, which `make lib` installs from PyPI.
+The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and, for the tests, pytest, which `make lib` installs from PyPI.
