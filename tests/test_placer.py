@@ -10,7 +10,6 @@ import pytest
 from safebody import cells, circuits
 from safebody.circuits import NFET_LVT, PFET, Device, Topology
 from safebody.layout import cell as cell_layout
-from safebody.layout import placer
 from safebody.layout.euler import euler_trails
 from safebody.layout.placer import (Diffusion, Gate, Placement, PlacementError, Region, candidates,
                                     gate_half_span, glbb_floorplan, glbb_rows, least_sites)

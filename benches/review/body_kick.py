@@ -37,18 +37,6 @@ REVIEW = {"min": -0.165, "max": 0.595}
 # Deck
 # ------------------------------------------------------------------------------
 
-def circuit(netlist, source):
-    """The cell under test with its supplies, input source and load."""
-    return [
-        f".include {netlist.resolve()}",
-        "VDD VDD 0 {vdd}",
-        "VSS VSS 0 0",
-        f"VA A 0 PWL({source})",
-        f"XDUT A Y VDD VSS {CELL}",
-        f"CL Y 0 {LOAD}",
-    ]
-
-
 def deck(netlist, edge, step=STEP):
     low, high = EDGES[edge]["input"]
     output, extreme = EDGES[edge]["output"], EDGES[edge]["extreme"]
@@ -56,7 +44,7 @@ def deck(netlist, edge, step=STEP):
     source = f"0 {low} {FIRST} {low} {FIRST + EDGE} {high}"
 
     # The maximum step equals the print step, so a finer step is a finer run.
-    lines = circuit(netlist, source) + [
+    lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
         f".tran {step} {FIRST + WINDOW} 0 {step}",
         ".control",
         "set num_threads=1",

@@ -27,22 +27,10 @@ LONGER   = {           # from the input's fall to its rise
 }
 
 
-def circuit(netlist, source):
-    """The cell under test with its supplies, input source and load."""
-    return [
-        f".include {netlist.resolve()}",
-        "VDD VDD 0 {vdd}",
-        "VSS VSS 0 0",
-        f"VA A 0 PWL({source})",
-        f"XDUT A Y VDD VSS {CELL}",
-        f"CL Y 0 {LOAD}",
-    ]
-
-
 def deck(netlist, interval):
     rise = FIRST + interval
     source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0 {rise} 0 {rise + 1e-9} {{vdd}}"
-    lines = circuit(netlist, source) + [
+    lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
         f".tran 1n {rise + 20e-6}",
         ".control",
         "set num_threads=1",
@@ -59,7 +47,7 @@ def deck(netlist, interval):
 
 def settled_deck(netlist):
     source = f"0 0 {FIRST} 0 {FIRST + 1e-9} {{vdd}}"
-    lines = circuit(netlist, source) + [
+    lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
         f".tran 1n {FIRST + 20e-6}",
         ".control",
         "set num_threads=1",
@@ -76,7 +64,7 @@ def settled_deck(netlist):
 
 def rise_deck(netlist):
     source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0"
-    lines = circuit(netlist, source) + [
+    lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
         f".tran 1n {FIRST + 20e-6}",
         ".control",
         "set num_threads=1",

@@ -161,6 +161,22 @@ def run(deck, folder, expect, hang_seconds=HANG_SECONDS):
 
 
 # ------------------------------------------------------------------------------
+# One-input cells
+# ------------------------------------------------------------------------------
+
+def driven_cell(netlist, cell, source, load):
+    """A cell with ports A Y VDD VSS, its supplies, a PWL input and a load on Y."""
+    return [
+        f".include {Path(netlist).resolve()}",
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        f"VA A 0 PWL({source})",
+        f"XDUT A Y VDD VSS {cell}",
+        f"CL Y 0 {load}",
+    ]
+
+
+# ------------------------------------------------------------------------------
 # Body levels
 # ------------------------------------------------------------------------------
 

@@ -6,10 +6,9 @@ from dataclasses import dataclass
 
 from safebody.circuits import NFET_LVT
 from safebody.layout.geometry import Drawing, Rect
-from safebody.layout.placer import (PlacementError, Region, candidates, glbb_rows, least_sites,
-                                    tap_half)
+from safebody.layout.placer import PlacementError, candidates, least_sites
 from safebody.layout.primitives import (draw_diffusion, draw_gate_contact, draw_gate_line, draw_pocket,
-                                        draw_tap, licon_half, mcon, mcon_half)
+                                        draw_tap, licon_half, mcon)
 from safebody.layout.router import RoutingError, draw, route
 from safebody.layout.wiring import plan
 from safebody.technology import (GLBB_MAX_SITES, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, column_x, rule,

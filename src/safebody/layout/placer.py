@@ -8,7 +8,7 @@ from itertools import permutations, product
 from math import factorial
 
 from safebody.circuits import BODY, SUPPLIES
-from safebody.layout.euler import Piece, arrangements, euler_trails, stages
+from safebody.layout.euler import arrangements, euler_trails, stages
 from safebody.layout.geometry import Rect
 from safebody.technology import (GLBB_MAX_SITES, GLBB_ROWS, ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH_X,
                                  column_x, keepouts, rule, snap)
@@ -295,11 +295,8 @@ def stage_parts(topology):
 @dataclass
 class Block:
     """Pieces laid side by side, columns counted from the block's left."""
-    pocket:  dict         # column -> Region or Gate
-    top:     dict
     runs:    list         # (row, model, width, regions, gates) of each diffusion
     columns: int
-    cost:    int
 
 
 def _emit(trail, start, row, items, runs):
@@ -347,8 +344,7 @@ def layout_block(sequence):
             ends.append(_emit(piece.p, start, "top", top, runs))
         column = max(ends)
         previous = piece
-    runs = _merge_runs(runs)
-    return Block(pocket, top, runs, column + 1, _wire_cost(pocket, top))
+    return Block(_merge_runs(runs), column + 1)
 
 
 def _merge_runs(runs):
@@ -365,19 +361,6 @@ def _merge_runs(runs):
         else:
             merged.append((row, model, width, list(regions), list(gates)))
     return merged
-
-
-def _wire_cost(pocket, top):
-    """Sum over nets of the span of the columns where they appear."""
-    spans = {}
-    for items in (pocket, top):
-        for column, item in items.items():
-            net = item.net if isinstance(item, Region) else item.device.gate
-            if net in SUPPLIES:
-                continue
-            low, high = spans.get(net, (column, column))
-            spans[net] = (min(low, column), max(high, column))
-    return sum(high - low for low, high in spans.values())
 
 
 @dataclass(frozen=True)

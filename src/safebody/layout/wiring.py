@@ -9,7 +9,7 @@ from safebody.circuits import SUPPLIES
 from safebody.layout.placer import Gate, Region, tap_height
 from safebody.layout.primitives import mcon_half
 from safebody.layout.router import Channel, Drop, Obstacle, Pin, RoutingError, clearance
-from safebody.technology import RAIL_WIDTH, ROW_HEIGHT, column_x, rule, snap
+from safebody.technology import RAIL_WIDTH, ROW_HEIGHT, rule, snap
 
 
 # ------------------------------------------------------------------------------
