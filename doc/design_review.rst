@@ -9,9 +9,9 @@ safebody design review
 1. Scope
 ========
 
-This record holds every finding against the library's plan and design. Each finding gives the failing case, its severity, the fix, and the test or run that covers it, or "not built yet" where the part that the fix belongs to does not exist. Section 2 holds the findings of "Design review of the safebody plan", section 3 those found while building the first cells, and section 4 the cases of "Cases from a second review of the plan". Section 5 gives the figures that the findings rely on, each with the command that made it.
+This record holds every finding against the library's plan and design. Each finding gives the failing case, its severity, the fix, and the test or run that covers it, or "not built yet" where the part that the fix belongs to does not exist. Section 2 holds the findings of "Design review of the safebody plan", section 3 those found while building the cells, and section 4 the cases of "Cases from a second review of the plan". Section 5 gives the figures that the findings rely on, each with the command that made it.
 
-The cells built are safebody__inv_1 and safebody__tap_1. Every part that is not built yet stands in ``signoff/pending``.
+The cells built are safebody__inv_1, safebody__xor2_1, safebody__xnor2_1, safebody__gt1_1 and safebody__tap_1. Every part that is not built yet stands in ``signoff/pending``.
 
 2. Findings of the plan's review
 ================================
@@ -31,7 +31,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - The thesis's source-follower BBG moved VB by 63 mV at tt_027C, since the forward-biased source junctions of the logic devices carry more current than its devices.
      - high
      - A push-pull BBG, pfet_01v8_hvt from VDD and nfet_01v8 to VSS, both gates on the cell's !Y node (on A in inv_1). A node model of VB holds the levels to 50 mV.
-     - The inv_1 topology and its CDL. ``tests/test_spice.py`` solves the CDL and requires VH above VL by 0.25 V at tt_027C and ss_m40C (section 5.1). The node model, the bbg bench and the rows bbg_high and bbg_low are not built yet.
+     - The topology of every GLBB cell and its CDL. ``tests/test_spice.py`` solves inv_1's CDL and requires VH above VL by 0.25 V at tt_027C and ss_m40C (section 5.1). ``tests/test_circuits.py`` requires the BBG of every form to be one nfet_01v8 and one pfet_01v8_hvt gated on YN, the only devices that drive VB. The node model, the bbg bench and the rows bbg_high and bbg_low are not built yet.
    * - R2
      - VB settles in microseconds to seconds while a gate switches in nanoseconds to microseconds, so Liberty from a settled body is optimistic after a recent edge.
      - high
@@ -46,7 +46,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - With ngspice's default gmin of 1e-12 S the simulator sets VB at ss_m40C.
      - high
      - gmin = 1e-18 in the configuration's [spice] options and in every deck header.
-     - ``[spice] options`` of ``signoff/safebody.toml``, and ``safebody.spice.header``. ``tests/test_spice.py`` solves inv_1's CDL at ss_m40C with gmin 1e-18 and 1e-21 and fails if VB moves by more than 5 mV. It moved by less than 0.001 mV, and the default gmin of 1e-12 S moves VH by 31 mV (section 5.2), which a further case of the test requires to break the bound.
+     - ``[spice] options`` of ``signoff/safebody.toml``, and ``safebody.spice.header``. ``tests/test_spice.py`` solves inv_1's CDL at ss_m40C with gmin 1e-18 and 1e-21 and fails if VB moves by more than 5 mV. It moved by less than 0.001 mV, and the default gmin of 1e-12 S moves VH by 26 mV (section 5.2), which a further case of the test requires to break the bound.
    * - R5
      - The kit's xor2_1 does not cross half supply at ss_m40C within a short window.
      - medium
@@ -55,28 +55,28 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
    * - R6
      - OpenROAD put SYMMETRY X Y double-height cells on flipped rows, and staggered taps left no room for a GLBB cell.
      - high
-     - GLBB macros are SYMMETRY Y. The block places aligned tap columns at a pitch of at most 28 um, and the generator refuses a GLBB cell wider than 27.5 um.
-     - ``tests/test_views.py`` requires SYMMETRY Y and no X in a GLBB LEF. ``tests/test_placer.py`` requires the refusal of a cell 27.6 um wide. The block, its tap columns and ``signoff run --early`` are not built yet.
+     - GLBB macros are SYMMETRY Y. The block places tap columns aligned across each row pair 60 sites apart, and the generator refuses a GLBB cell wider than the 58 sites (26.68 um) that a 2-site tap leaves between them.
+     - ``tests/test_views.py`` requires SYMMETRY Y and no X in a GLBB LEF. ``tests/test_placer.py`` plans a 58-site cell, refuses a 59-site one, and requires a cell that does not route within 58 sites to be refused with the cell and the channel named. The block, its tap columns and ``signoff run --early`` are not built yet.
    * - R7
      - The CI budget did not close on 2 cores.
      - medium
      - The budget is written for 2 cores, with characterisation held by its grid and by one deck per cell and corner.
-     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.5 took 2.33 minutes on 2 cores. Characterisation and the benches are not built yet, so the budget's larger lines are not measured.
+     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took the minutes given there on 2 cores. Characterisation and the benches are not built yet, so the budget's larger lines are not measured.
    * - R8
      - At the 12.0 um minimum of the keep-outs the pocket holds no transistor.
      - medium
      - The generator sizes the pocket from the rule table.
-     - inv_1 is 29 sites (13.34 um), the least width at which the placer fits its devices, and passes signoff's drc, lvs and abutment checks. ``tests/test_placer.py`` requires a refusal at 26 sites. xor2_1 is not built yet.
+     - The placer tries each width from the least whose pocket row holds the cell's devices and the pocket's p+ tap. ``tests/test_placer.py::test_inverter_least_width`` finds no placement of inv_1 at 29 sites and places it at 30 (13.80 um). xor2_1 and xnor2_1 are 46 sites (21.16 um) and gt1_1 38 sites (17.48 um), all passing signoff's drc, lvs and abutment checks. xor2_1 is wider than the plan's 34 sites, because each gate takes a contact column of its own (section 3, finding P5).
    * - R9
      - A swapped gt1 topology is not caught when every view takes its function from the topology.
      - medium
      - Each cell's function is a table of its own, from which the Verilog model is written, and a unit test holds the topology to it.
-     - ``safebody.functions`` and ``tests/test_switchlevel.py`` for inv_1, including swapped and open pull networks. gt1_1 and its fault gt1_swapped are not built yet.
+     - ``safebody.functions`` and ``tests/test_switchlevel.py`` for inv_1, including swapped and open pull networks. ``tests/test_circuits.py`` holds every form to its table and finds gt1 with A and B exchanged. signoff's faults check plants gt1_swapped, which exchanges A and B in gt1's topology and leaves its table, and requires logic to fail on safebody__gt1_1.
 
 3. Findings while building
 ==========================
 
-These findings came up while the first two cells were built, and each is fixed at its cause.
+These findings came up while the cells were built, and each is fixed at its cause where a fix exists.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ These findings came up while the first two cells were built, and each is fixed a
    * - P1
      - A CDL written without junction areas and perimeters gives every source and drain a zero area. The kit's models then give a junction current that falls as the temperature rises, 0.151 nA at -40 C against 2.79 pA at 125 C for an lvt nfet at 0.25 V forward. It held inv_1's VB at 0.262 V and 0.215 V at ss_m40C, a failure that looks like R1 (section 5.2).
      - high
-     - The CDL writer gives each device the area and perimeter of its drawn diffusion, perimeters counting the gate edges as Magic's extraction does. For inv_1 they equal Magic's extraction. For a two-finger pfet the totals equal Magic's, 0.1302 um² and 1.46 um for the shared drain.
-     - ``tests/test_primitives.py`` holds the areas to a hand calculation for one and two fingers. ``tests/test_spice.py`` requires the levels of section 5.1, and that a netlist stripped of its areas holds VB between 0.15 and 0.35 V.
+     - The CDL writer gives each device the area and perimeter of its drawn source and drain, which the placement reports. Perimeters count the gate edges, and a region between two gates is shared evenly by the terminals beside it, as Magic's extraction does. For inv_1 and xor2_1 every device's areas and perimeters equal those of ``signoff extract signoff/safebody.toml`` on 2026-12-19.
+     - ``tests/test_placer.py`` holds the areas to a hand calculation for a device drawn drain first and for a device of two fingers, and requires a device with no drawn junction to be refused. ``tests/test_spice.py`` requires the levels of section 5.1, and that a netlist stripped of its areas holds VB between 0.15 and 0.35 V.
    * - P2
      - signoff's logic check, with its default of 6 ns a vector, failed inv_1 at both corners, since at 0.5 V the output needs microseconds. With ``step_ns`` set to 3000 and then 10000, ``signoff run signoff/safebody.toml --only logic`` failed inv_1 at ss_m40C with the first and passed with the second on 2026-12-19.
      - medium
@@ -103,10 +103,35 @@ These findings came up while the first two cells were built, and each is fixed a
      - ``check_keepouts`` also requires the deep nwell and both row-edge keep-outs to fit the cell's height.
      - ``tests/test_technology.py``, with each keep-out at its limit and one grid step past it.
    * - P4
-     - In inv_1's CDL, where VB carries no wiring or well capacitance, the input's edge moves VB through the gate capacitance. At ss_m40C a rising input lifts VB from 0.440 V to 0.496 V by the output's crossing, and a falling one drives it to -0.084 V, which forward-biases the logic pfet's source junction by about 0.58 V for a moment (section 5.3).
+     - In inv_1's CDL, where VB carries no wiring or well capacitance, the input's edge moves VB through the gate capacitance. At ss_m40C a 1 ns rising input lifts VB from 0.431 V to 0.554 V at the end of the edge, which forward-biases the lvt nfet's source junction by 0.554 V, and a falling one drives it from 0.000 V to -0.132 V, which forward-biases the pfet's source junction by 0.632 V (section 5.5). On the junction areas that the CDL carried before the layout gave them, the same bench gives 0.595 V and -0.165 V.
      - medium
      - None in the design yet. The history and junction benches of the extracted cells must see this swing, and the junction bench must take the worst transient bias as well as the settled one.
-     - ``benches/review/history_interval.py`` reports VB at the edge and at the output's crossing. The junction bench is not built yet.
+     - ``benches/review/body_kick.py`` reports VB before the edge, at its extreme and at the output's crossing, and ``tests/test_review_benches.py`` compares these with a simulation at a tenfold finer time step. The junction bench is not built yet; listed as ``plan:review:body_kick``.
+   * - P5
+     - Each gate of the placer stands on a contact column of its own, with its poly contact in line below the pocket row, so the diffusion between two gates is 0.77 um long and a gate takes two columns. xor2_1 is 46 sites against the plan's estimate of 34, and the shared diffusion carries 0.32 um² on an lvt nfet where a gate between contact columns would leave 0.13 um².
+     - low
+     - None yet. A placer with gates between contact columns needs their poly contacts on free columns, which the channel router does not offer today.
+     - signoff's drc and lvs pass on every cell at these widths. The junction areas reach the CDL and the benches (finding P1).
+   * - P6
+     - The first drawings of xor2_1, xnor2_1 and gt1_1 failed signoff's drc with licon.1 and li.5 where an li1 strap ended inside a region's contact. Magic splits the contact at the strap's edge and finds the pieces too narrow.
+     - medium
+     - The cell merges the li1 rectangles of one net on one column into one before it is written.
+     - signoff's drc on every cell.
+   * - P7
+     - signoff's abutment check failed li.3, ct.2 and mcon.2 where safebody__tap_1, with its rail contacts at x = 0.46 um, was stacked across the VSS rail from a GLBB cell, whose rail contacts stood on the track centres.
+     - medium
+     - Every cell's contacts to the outer rails stand off the rail on their own li1, with met1 down into the rail.
+     - signoff's abutment check.
+   * - P8
+     - The placer ranked every order and flip of the pieces, and did not finish within ten minutes on a test topology of seventeen one-device stages.
+     - low
+     - Beyond 50,000 orders the placer grows a beam of 200 partial orders one piece at a time.
+     - ``tests/test_placer.py::test_block_wider_than_any_pocket_is_refused``, whose nine pieces take the beam.
+   * - P9
+     - Once the CDL carried the layout's junction areas, the review bench of case C2 found no operating point with the kit diode added, and the bench of case C1 failed, because its fixed shortest interval of 53 ns ended before Y crossed half supply at 81.5 ns.
+     - low
+     - The junction bench gives VB a starting guess with ``.nodeset``. The history bench measures its two shortest intervals, to the output's half-supply and full-swing times, from a first run of the rise.
+     - ``tests/test_review_benches.py`` and the runs of sections 5.3 and 5.4.
 
 4. Cases of the second review
 =============================
@@ -123,22 +148,22 @@ These findings came up while the first two cells were built, and each is fixed a
      - Fix
      - Covered by
    * - C1
-     - The history bench measures the second edge after the shortest interval that toggles the output, when the output has barely swung. At ss_m40C, inv_1's fall after such an interval took 381 ns, and 4,690 ns once the output had reached full swing with VB still near 0 V. The settled fall took 80 ns (section 5.3).
+     - The history bench measures the second edge after the shortest interval that toggles the output, when the output has barely swung. At ss_m40C, inv_1's fall after such an interval took 379 ns, and 4,869 ns once the output had reached full swing with VB still near 0 V. The settled fall took 127 ns (section 5.3).
      - yes
      - The history bench starts the measured edge only after the output and the internal nodes have reached their full levels, sweeps the interval from there while VB is still unsettled, and takes the greatest delay for the history row and for the late derate.
      - Not built yet; listed as ``plan:review:history_interval``.
    * - C2
-     - The junction bench adds kit diodes on areas where the extracted transistors already carry their own junctions, so each junction counts twice. For inv_1 at tt and 125 C with Y high, counting twice lowered VB from 0.3945 V to 0.3454 V, and the added diode read 51.3 nA where the junction alone carries 54.4 nA (section 5.4). The diode reads low, though not by half, since the kit's diode carries about three times the transistor's junction current at the same bias.
+     - The junction bench adds kit diodes on areas where the extracted transistors already carry their own junctions, so each junction counts twice. For inv_1 at tt and 125 C with Y high, counting twice lowered VB from 0.3788 V to 0.3323 V, and the added diode read 53.5 nA where the junction alone carries 59.1 nA (section 5.4). The diode reads low, though not by half, since the kit's diode carries about three times the transistor's junction current at the same bias.
      - in part
      - The junction bench adds no diodes on source and drain areas. It reads the junction currents of the transistors of the unmodified extracted cell, and checks one point against the same device simulated alone.
      - Not built yet; listed as ``plan:review:junction_count``.
    * - C3
-     - In a cell built as a first stage and an output inverter, VB follows Y, so with Y high the first stage's pfets, which must pull !Y up for the next edge, see a body only 60 mV below VDD. The first stage switches at nearly static speed on both edges and only the output stage gains. Not simulated, since no two-stage cell is built. The case holds on the plan's own levels of section 3.2 of "safebody architecture".
-     - yes
-     - In xor2, xnor2 and gt1 the logic network drives Y directly, and a small inverter off the signal path makes !Y for the BBG. buf_2 has no single-stage form, and its first stage stays open until it is built.
-     - Not built yet; listed as ``plan:review:two_stage``.
+     - In a cell built as a first stage and an output inverter, VB follows Y, so with Y high the first stage's pfets, which must pull !Y up for the next edge, see a body only 60 mV below VDD. The first stage switches at nearly static speed on both edges and only the output stage gains. The form bench measured every form on its CDL (section 5.6). The first stage of a two-stage form is indeed not faster than static, but every direct and kit-like form fails the history row at ss_m40C, since after a long low output VB is still near VL when Y must fall.
+     - in part
+     - The case's rule gives way to the measurement. xor2, xnor2 and gt1 are two-stage, the forms with the least worse-of-settled-and-history delay over their static twins among those that meet the history row. buf_2 is two-stage by nature.
+     - ``benches/forms.py`` prints the table of section 5.6, and ``tests/test_forms.py`` compares one of its delays with a simulation at a tenfold finer time step. ``circuits.PICKED`` holds the picks.
    * - C4
-     - Liberty energy and the kit energy comparison leave out the charge of the deep nwell's junction, and a window that ends with the output edge misses the charge of VB, which settles over microseconds. Magic's extraction of inv_1 by ``signoff extract signoff/safebody.toml`` on 2026-12-19 does carry 7.4 fF between VB and VSS, the sum of its capacitors between those nets, as linear capacitance, so the charge is not wholly absent. The window half holds.
+     - Liberty energy and the kit energy comparison leave out the charge of the deep nwell's junction, and a window that ends with the output edge misses the charge of VB, which settles over microseconds. Magic's extraction by ``signoff extract signoff/safebody.toml`` on 2026-12-19 does carry 7.8 fF between VB and VSS for inv_1 and 12.8 fF for xor2_1, the sums of their capacitors between those nets, as linear capacitance, so the charge is not wholly absent. An earlier extraction of inv_1, before its layout changed, gave the 7.4 fF that the form bench puts on VB. The window half holds.
      - in part
      - Both energy measurements include the well diodes and integrate until VB settles, less the static current. If signoff's arcs check cannot accept such an energy, a 'tool:' row stands in the pending list.
      - Not built yet; listed as ``plan:review:body_energy``.
@@ -146,10 +171,12 @@ These findings came up while the first two cells were built, and each is fixed a
 5. Figures
 ==========
 
+The figures of sections 5.1 to 5.5 are inv_1's CDL as ``make cells`` writes it, with the junction areas of its layout. They were printed on 2026-12-19 by the commands that each section names.
+
 5.1 Body levels
 ---------------
 
-The levels of inv_1's CDL, solved by an operating point with gmin = 1e-18, are given in the following table. They were printed by ``PYTHONPATH=src .venv/bin/python -m pytest -q tests/test_spice.py`` on 2026-12-19, and agree with the probe of section 3.2 of "safebody architecture" to 1 mV. A transient at tt_027C from VL settles to the operating point's VH within 2 mV, which the same test requires.
+The levels of inv_1's CDL, solved by an operating point with gmin = 1e-18, are given in the following table. They were printed by ``PYTHONPATH=src .venv/bin/python -m pytest -q tests/test_spice.py``. On the junction areas that the CDL carried before, they were 0.4653 V and 0.0069 V at tt_027C and agreed with the probe of section 3.2 of "safebody architecture" to 1 mV. A transient at tt_027C from VL settles to the operating point's VH within 2 mV, which the same test requires.
 
 .. list-table::
    :header-rows: 1
@@ -158,21 +185,21 @@ The levels of inv_1's CDL, solved by an operating point with gmin = 1e-18, are g
      - VH (V)
      - VL (V)
    * - tt_027C
-     - 0.4653
-     - 0.0069
+     - 0.4558
+     - 0.0094
    * - ss_m40C
-     - 0.4396
-     - 0.0001
+     - 0.4312
+     - 0.0002
 
 5.2 gmin
 --------
 
-The same run solved the levels at ss_m40C with gmin 1e-18 and 1e-21, and VH and VL each moved by less than 0.001 mV. With gmin 1e-12 S, ngspice's default, VH was 0.4085 V. The stripped netlist of finding P1 gave VH 0.262 V and VL 0.215 V at ss_m40C, and the zero-area lvt nfet junction at 0.25 V forward carried 0.151 nA at -40 C and 2.79 pA at 125 C, both at tt.
+The same run solved the levels at ss_m40C with gmin 1e-18 and 1e-21, and VH and VL each moved by less than 0.001 mV. With gmin 1e-12 S, ngspice's default, VH was 0.4053 V. The stripped netlist of finding P1 gave VH 0.262 V and VL 0.215 V at ss_m40C, and the zero-area lvt nfet junction at 0.25 V forward carried 0.151 nA at -40 C and 2.79 pA at 125 C, both at tt.
 
 5.3 History interval
 --------------------
 
-The figures of case C1 are inv_1's CDL at ss_m40C with 8 fF on Y, printed by ``PYTHONPATH=src .venv/bin/python benches/review/history_interval.py`` on 2026-12-19. The interval runs from the input's fall, which starts the output's rise, to the input's rise. The test ``tests/test_review_benches.py`` holds the settled fall to a hand calculation, 8 fF over 0.25 V at the nfet's current with its body at the value of the output's crossing.
+The figures of case C1 are inv_1's CDL at ss_m40C with 8 fF on Y, printed by ``PYTHONPATH=src .venv/bin/python benches/review/history_interval.py``. The interval runs from the input's fall, which starts the output's rise, to the input's rise. The two shortest intervals are the rise's half-supply and full-swing (98% of VDD) times, rounded up to the next ns. The test ``tests/test_review_benches.py`` holds the settled fall to a hand calculation, 8 fF over 0.25 V at the nfet's current with its body at the value of the output's crossing.
 
 .. list-table::
    :header-rows: 1
@@ -183,29 +210,29 @@ The figures of case C1 are inv_1's CDL at ss_m40C with 8 fF on Y, printed by ``P
      - Fall delay (ns)
    * - settled body
      - 0.500
-     - 0.440
-     - 80
-   * - 53 ns, the shortest
-     - 0.250
-     - -0.084
-     - 381
-   * - 210 ns, full swing
-     - 0.480
-     - -0.016
-     - 4,690
+     - 0.431
+     - 127
+   * - 82 ns, the shortest
+     - 0.251
+     - -0.051
+     - 379
+   * - 343 ns, full swing
+     - 0.490
+     - 0.022
+     - 4,869
    * - 2 us
      - 0.500
-     - 0.038
-     - 4,622
+     - 0.050
+     - 4,788
    * - 20 us
      - 0.500
-     - 0.167
-     - 2,765
+     - 0.155
+     - 3,288
 
 5.4 Junction count
 ------------------
 
-The figures of case C2 are inv_1's CDL at tt, 125 C and 0.5 V with A low, printed by ``PYTHONPATH=src .venv/bin/python benches/review/junction_count.py`` on 2026-12-19. The test ``tests/test_review_benches.py`` requires the transistor's junction current to equal, within 1%, that of the same device simulated alone at the solved VB.
+The figures of case C2 are inv_1's CDL at tt, 125 C and 0.5 V with A low, printed by ``PYTHONPATH=src .venv/bin/python benches/review/junction_count.py``. The test ``tests/test_review_benches.py`` requires the transistor's junction current to equal, within 1%, that of the same device simulated alone at the solved VB.
 
 .. list-table::
    :header-rows: 1
@@ -215,18 +242,216 @@ The figures of case C2 are inv_1's CDL at tt, 125 C and 0.5 V with A low, printe
      - Transistor junction (nA)
      - Added diode (nA)
    * - transistors alone
-     - 0.3945
-     - 54.4
+     - 0.3788
+     - 59.1
      - none
    * - with the kit diode added
-     - 0.3454
-     - 18.0
-     - 51.3
+     - 0.3323
+     - 20.7
+     - 53.5
 
-5.5 CI time
+5.5 Body kick
+-------------
+
+The figures of finding P4 are inv_1's CDL at ss_m40C with 8 fF on Y and a 1 ns input edge from a settled body, printed by ``PYTHONPATH=src .venv/bin/python benches/review/body_kick.py``. The extreme of VB comes at the end of the input's edge. The same bench on the junction areas that the CDL carried before gives 0.595 V and -0.165 V, the range that the plan's review measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input edge
+     - VB before (V)
+     - VB extreme (V)
+     - VB at Y's crossing (V)
+     - Forward bias (V)
+   * - rising, Y falls
+     - 0.431
+     - 0.554
+     - 0.443
+     - 0.554, lvt nfet source
+   * - falling, Y rises
+     - 0.000
+     - -0.132
+     - -0.051
+     - 0.632, pfet source
+
+5.6 Forms
+---------
+
+The figures of case C3 are the CDL of each form with 7.4 fF on VB and 8 fF on Y, printed by ``PYTHONPATH=src .venv/bin/python benches/forms.py`` on 2026-12-19 in 5.3 minutes on 8 cores. Each input is a ramp whose 10% to 90% time is inv_1's own settled output slew into 8 fF, 16.1 ns at tt_027C and 463 ns at ss_m40C. Each delay is the worst over every arc. The history delay is the worst over the intervals 0, 1 us, 10 us, 100 us, 1 ms and 10 ms that follow the output and the outputs of the inner gates reaching full levels after the opposite edge. The pick figure is the greater of the settled and history delays over the static twin's. The history ratio is the greatest over the arcs of an arc's history delay over its twin's, which the history row bounds at 1.0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Form
+     - Corner
+     - Settled (ns)
+     - History (ns)
+     - Twin (ns)
+     - Pick figure
+     - History ratio
+   * - xor2
+     - two-stage
+     - tt_027C
+     - 167.3
+     - 167.4
+     - 218.7
+     - 0.765
+     - 0.891
+   * - xor2
+     - two-stage
+     - ss_m40C
+     - 16,754
+     - 16,572
+     - 23,325
+     - 0.718
+     - 0.818
+   * - xor2
+     - direct
+     - tt_027C
+     - 70.6
+     - 178.4
+     - 221.1
+     - 0.807
+     - 0.941
+   * - xor2
+     - direct
+     - ss_m40C
+     - 3,891
+     - 22,108
+     - 24,843
+     - 0.890
+     - 1.084
+   * - xor2
+     - kit-like
+     - tt_027C
+     - 87.7
+     - 142.4
+     - 215.4
+     - 0.661
+     - 0.924
+   * - xor2
+     - kit-like
+     - ss_m40C
+     - 6,794
+     - 16,841
+     - 24,386
+     - 0.691
+     - 1.009
+   * - xnor2
+     - kit-like
+     - tt_027C
+     - 90.4
+     - 154.9
+     - 213.1
+     - 0.727
+     - 0.947
+   * - xnor2
+     - kit-like
+     - ss_m40C
+     - 8,876
+     - 18,555
+     - 23,475
+     - 0.790
+     - 1.055
+   * - xnor2
+     - two-stage
+     - tt_027C
+     - 177.0
+     - 177.0
+     - 227.2
+     - 0.779
+     - 0.814
+   * - xnor2
+     - two-stage
+     - ss_m40C
+     - 17,435
+     - 17,266
+     - 24,801
+     - 0.703
+     - 0.714
+   * - gt1
+     - direct
+     - tt_027C
+     - 45.1
+     - 102.3
+     - 176.2
+     - 0.580
+     - 1.011
+   * - gt1
+     - direct
+     - ss_m40C
+     - 3,397
+     - 7,345
+     - 20,123
+     - 0.365
+     - 1.213
+   * - gt1
+     - two-stage
+     - tt_027C
+     - 126.6
+     - 126.7
+     - 187.9
+     - 0.674
+     - 0.804
+   * - gt1
+     - two-stage
+     - ss_m40C
+     - 12,276
+     - 12,135
+     - 21,227
+     - 0.578
+     - 0.696
+
+The two-stage form is picked for xor2, xnor2 and gt1, with pick figures of 0.765, 0.779 and 0.674. Every direct and kit-like form breaks the history row at ss_m40C, on an arc where Y falls right after a long low output, while the hvt pull-up has not yet lifted VB from VL. xor2's kit-like form has the least pick figure of its cell, but its history ratio at ss_m40C is 1.009. That verdict is close: the deciding arc, A rising with B high, takes 16,715 ns against its twin's 16,562 ns, and 16,268 ns when the measured edge comes 1 us later. ``tests/test_forms.py`` compares one settled delay with a simulation at a tenfold finer time step and requires them to agree within 1%.
+
+With device capacitance only on VB, as in the probe of section 3.2 of "safebody architecture", the same run gives the following xor2 figures beside the probe's. That section gives no figures for xnor2 and gt1, so their forms have none to reproduce.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Corner
+     - Settled (ns), probe
+     - History at the shortest interval (ns), probe
+     - Twin (ns), probe
+   * - two-stage
+     - tt_027C
+     - 168.9, 166
+     - 90.5, 83
+     - 218.7, 210
+   * - two-stage
+     - ss_m40C
+     - 16,731, 17,300
+     - 8,479, 8,000
+     - 23,325, 23,300
+   * - direct
+     - tt_027C
+     - 71.5, 55
+     - 172.9, 155
+     - 221.1, 181
+   * - direct
+     - ss_m40C
+     - 3,958, 3,200
+     - 21,978, 23,200
+     - 24,843, 21,500
+   * - kit-like
+     - tt_027C
+     - 88.2, 72
+     - 136.0, 153
+     - 215.4, 170
+   * - kit-like
+     - ss_m40C
+     - 6,850, 5,900
+     - 16,328, 20,000
+     - 24,386, 20,000
+
+The probe's two-stage history figures match the delay at the shortest interval. Over the whole sweep the two-stage history is 168.9 ns at tt_027C and 16,557 ns at ss_m40C, close to the settled delay, which the probe's figures do not show. The other figures lie within 30% of the probe's. The CDL now carries its layout's junction areas, which slow the static twins as well.
+
+5.7 CI time
 -----------
 
-``.ci/run`` on a fresh clone of the commit "One writer for all views; one overlap test per layer", under ``taskset -c 0,1`` and with the machine otherwise idle, took the minutes of the following table on 2026-12-19.
+``.ci/run`` on a fresh clone of the commit "Pick two-stage forms by the form bench; shared bench circuit; pending rows follow the built cells", with an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table on 2026-12-19. The form bench of section 5.6 is not part of CI; its test is.
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +459,12 @@ The figures of case C2 are inv_1's CDL at tt, 125 C and 0.5 V with A low, printe
    * - Step
      - Minutes
    * - install
-     - 0.43
+     - 0.32
    * - cells
-     - 0.02
+     - 0.05
    * - test
-     - 1.55
+     - 1.73
    * - signoff
-     - 0.33
+     - 0.70
    * - all
-     - 2.33
+     - 2.80
