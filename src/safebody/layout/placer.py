@@ -648,8 +648,7 @@ def _place_taps(placement):
     y0 = snap(rows.pocket_y0 + pocket_top + rule("difftap.3"))
     if y0 + tap_height() > rows.pocket_tap.top + 1e-9:
         raise PlacementError("the pocket's p+ tap does not fit above its row")
-    free = [c for c in _columns_in(rows.pocket_tap, half)
-            if c not in taken and c not in placement.occupied("pocket") and c not in _tap_columns(placement)]
+    free = [c for c in _columns_in(rows.pocket_tap, half) if c not in taken | _tap_columns(placement)]
     if not free:
         return False
     centre = sum(taken) / len(taken)
