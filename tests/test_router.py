@@ -6,7 +6,7 @@ import pytest
 
 from safebody.layout.geometry import Drawing
 from safebody.layout import router
-from safebody.layout.router import Channel, Drop, Pin, RoutingError, route_channel, usable_tracks
+from safebody.layout.router import Channel, Drop, Obstacle, Pin, RoutingError, clearance
 from safebody.technology import column_x, rule, snap, track_y
 
 TOP         = 3.0
@@ -18,10 +18,24 @@ def pin(net, column, side, top=TOP):
     return Pin(net, column, side, top if side == "top" else BOTTOM)
 
 
+def bounded(pins, name="channel"):
+    """A channel bounded by its pins' strap ends alone."""
+    pins = tuple(dict.fromkeys(pins))
+    tops = [p.y for p in pins if p.side == "top"]
+    bottoms = [p.y for p in pins if p.side == "bottom"]
+    return Channel(name, pins, snap(max(bottoms) + clearance()), snap(min(tops) - clearance()))
+
+
 def route(pins, dogleg=True):
     drawing = Drawing("channel", 5.0, 3.5)
-    routing = route_channel(drawing, pins, dogleg=dogleg)
+    channel = bounded(pins)
+    routing = router.route(channel, dogleg=dogleg)
+    router.draw(drawing, channel, routing)
     return routing, drawing
+
+
+def usable_tracks(pins):
+    return router._tracks(bounded(pins))
 
 
 def tracks_of(routing, net):
@@ -174,10 +188,11 @@ def test_pin_on_left_side_raises():
         route(pins)
 
 
-def test_pins_on_one_edge_raise():
-    pins = [pin("a", 1, "top"), pin("a", 3, "top")]
-    with pytest.raises(RoutingError, match="both edges"):
-        route(pins)
+def test_channel_with_pins_on_one_edge_routes():
+    # the upper channel's far edge is a rail, with no pins on it
+    channel = Channel("upper", (pin("a", 1, "bottom"), pin("a", 3, "bottom")), 1.0, 2.5)
+    routing = router.route(channel)
+    assert tracks_of(routing, "a") == [max(router._tracks(channel))]
 
 
 # ------------------------------------------------------------------------------
@@ -222,22 +237,46 @@ def test_no_different_net_overlap(pins, layer):
 # Channel edges
 # ------------------------------------------------------------------------------
 
+OPEN = (0.5, 5.0)
+
+
+def allowed(pins, left, right, obstacles=()):
+    """Tracks of a trunk from LEFT to RIGHT in a channel open from 0.5 to 5.0."""
+    channel = Channel("channel", tuple(pins), *OPEN, obstacles=tuple(obstacles))
+    segment = router.Segment("a", left, right, (left, right))
+    return router._allowed(channel, segment, router._tracks(channel))
+
+
 @pytest.mark.parametrize("order", [(3.9, 3.5), (3.5, 3.9)])
-def test_lowest_top_pin_bounds_the_tracks(order):
+def test_lowest_top_pin_in_the_span_bounds_the_trunk(order):
     first, second = order
-    pins = [Pin("a", 1, "top", first), Pin("a", 3, "top", second), Pin("a", 2, "bottom", 1.0)]
-    highest = max(track_y(j) for j in usable_tracks(pins))
-    assert highest <= 3.5 - rule("ct.2") - rule("ct.1") / 2 + 1e-9
-    assert highest > 3.5 - rule("ct.2") - rule("ct.1") / 2 - 0.34
+    pins = [Pin("a", 1, "top", first), Pin("b", 3, "top", second), Pin("c", 2, "bottom", 1.0)]
+    highest = max(track_y(j) for j in allowed(pins, 1, 3))
+    assert highest <= 3.5 - clearance() + 1e-9
+    assert highest > 3.5 - clearance() - 0.34
 
 
 @pytest.mark.parametrize("order", [(1.0, 1.4), (1.4, 1.0)])
-def test_highest_bottom_pin_bounds_the_tracks(order):
+def test_highest_bottom_pin_in_the_span_bounds_the_trunk(order):
     first, second = order
-    pins = [Pin("a", 1, "bottom", first), Pin("a", 3, "bottom", second), Pin("a", 2, "top", 3.9)]
-    lowest = min(track_y(j) for j in usable_tracks(pins))
-    assert lowest >= 1.4 + rule("ct.2") + rule("ct.1") / 2 - 1e-9
-    assert lowest < 1.4 + rule("ct.2") + rule("ct.1") / 2 + 0.34
+    pins = [Pin("a", 1, "bottom", first), Pin("b", 3, "bottom", second), Pin("c", 2, "top", 3.9)]
+    lowest = min(track_y(j) for j in allowed(pins, 1, 3))
+    assert lowest >= 1.4 + clearance() - 1e-9
+    assert lowest < 1.4 + clearance() + 0.34
+
+
+def test_pin_beside_the_span_leaves_the_trunk_free():
+    pins = [Pin("b", 5, "bottom", 1.4), Pin("c", 5, "top", 3.5)]
+    assert allowed(pins, 1, 3) == router._tracks(Channel("channel", (), *OPEN))
+
+
+def test_obstacle_under_the_span_lifts_the_trunk():
+    # a substrate diffusion's li1 under columns 2 and 3, topped at 1.3
+    obstacle = Obstacle(column_x(2) - 0.145, column_x(3) + 0.145, 1.3)
+    over = min(track_y(j) for j in allowed([], 1, 3, [obstacle]))
+    beside = min(track_y(j) for j in allowed([], 6, 8, [obstacle]))
+    assert 1.3 + clearance() - 1e-9 <= over < 1.3 + clearance() + 0.34
+    assert beside < 1.3
 
 
 def test_one_mcon_where_a_column_meets_its_trunk():

@@ -78,26 +78,6 @@ def clearance():
 # Channel
 # ------------------------------------------------------------------------------
 
-def simple_channel(pins, name="channel"):
-    """A channel bounded by its pins alone, as the cell's first router had."""
-    pins = list(dict.fromkeys(pins))
-    clear = clearance()
-    tops = [p.y for p in pins if p.side == "top"]
-    bottoms = [p.y for p in pins if p.side == "bottom"]
-    if not tops or not bottoms:
-        raise RoutingError("a channel needs pins on both edges")
-    return Channel(name, tuple(pins), snap(max(bottoms) + clear), snap(min(tops) - clear))
-
-
-def usable_tracks(pins):
-    """Horizontal tracks that clear every pin's strap end and contact."""
-    channel = simple_channel(pins)
-    tracks = _tracks(channel)
-    if not tracks:
-        raise RoutingError(f"no track between {channel.low} and {channel.high}")
-    return tracks
-
-
 def _tracks(channel):
     return [j for j in TRACK_RANGE if channel.low - 1e-9 <= track_y(j) <= channel.high + 1e-9]
 
@@ -164,14 +144,6 @@ def route(channel, dogleg=True):
         missing = sorted({s.net for s in segments if s.track is None})
         problem = f"{len(tracks)} tracks do not hold the nets {missing}"
     raise RoutingError(f"the {channel.name} channel: {problem}")
-
-
-def route_channel(drawing, pins, dogleg=True, name="channel"):
-    """Route PINS in a channel bounded by them, and draw the result."""
-    channel = simple_channel(pins, name)
-    routing = route(channel, dogleg)
-    draw(drawing, channel, routing)
-    return routing
 
 
 def _check_pins(pins, channel):
