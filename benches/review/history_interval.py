@@ -27,54 +27,47 @@ LONGER   = {           # from the input's fall to its rise
 }
 
 
-def deck(netlist, interval):
-    rise = FIRST + interval
-    source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0 {rise} 0 {rise + 1e-9} {{vdd}}"
+def transient(netlist, source, stop, measures, title):
+    """A deck that drives inv_1 with SOURCE until STOP and runs MEASURES."""
     lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
-        f".tran 1n {rise + 20e-6}",
+        f".tran 1n {stop}",
         ".control",
         "set num_threads=1",
         "run",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+    return spice.header(CORNER, title=f"{CELL} {title}") + "\n".join(lines) + "\n"
+
+
+def deck(netlist, interval):
+    rise = FIRST + interval
+    source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0 {rise} 0 {rise + 1e-9} {{vdd}}"
+    return transient(netlist, source, rise + 20e-6, [
         "meas tran rise_cross when v(y)=0.25 rise=1",
         f"meas tran y_at_edge find v(y) at={rise}",
         f"meas tran vb_at_edge find v(xdut.vb) at={rise}",
         "meas tran fall_delay trig v(a) val=0.25 rise=1 targ v(y) val=0.25 fall=1",
-        ".endc",
-        ".end",
-    ]
-    return spice.header(CORNER, title=f"{CELL} fall after {interval:g} s") + "\n".join(lines) + "\n"
+    ], f"fall after {interval:g} s")
 
 
 def settled_deck(netlist):
     source = f"0 0 {FIRST} 0 {FIRST + 1e-9} {{vdd}}"
-    lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
-        f".tran 1n {FIRST + 20e-6}",
-        ".control",
-        "set num_threads=1",
-        "run",
+    return transient(netlist, source, FIRST + 20e-6, [
         f"meas tran y_at_edge find v(y) at={FIRST}",
         f"meas tran vb_at_edge find v(xdut.vb) at={FIRST}",
         "meas tran vb_at_cross find v(xdut.vb) when v(y)=0.25 fall=1",
         "meas tran fall_delay trig v(a) val=0.25 rise=1 targ v(y) val=0.25 fall=1",
-        ".endc",
-        ".end",
-    ]
-    return spice.header(CORNER, title=f"{CELL} fall from a settled body") + "\n".join(lines) + "\n"
+    ], "fall from a settled body")
 
 
 def rise_deck(netlist):
     source = f"0 {{vdd}} {FIRST} {{vdd}} {FIRST + 1e-9} 0"
-    lines = spice.driven_cell(netlist, CELL, source, LOAD) + [
-        f".tran 1n {FIRST + 20e-6}",
-        ".control",
-        "set num_threads=1",
-        "run",
+    return transient(netlist, source, FIRST + 20e-6, [
         "meas tran half when v(y)=0.25 rise=1",
         f"meas tran full when v(y)={FULL * CORNER.vdd} rise=1",
-        ".endc",
-        ".end",
-    ]
-    return spice.header(CORNER, title=f"{CELL} rise from a settled body") + "\n".join(lines) + "\n"
+    ], "rise from a settled body")
 
 
 def measured_intervals(netlist, folder):
