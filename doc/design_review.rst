@@ -133,6 +133,38 @@ These findings came up while the cells were built, and each is fixed at its caus
      - The junction bench gives VB a starting guess with ``.nodeset``. The history bench measures its two shortest intervals, to the output's half-supply and full-swing times, from a first run of the rise.
      - ``tests/test_review_benches.py`` and the runs of sections 5.3 and 5.4.
 
+The characterisation of the five central cells found four more, entered with the prefix E.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With ngspice's default abstol and chgtol, subthreshold currents of picoamperes let a 0.5 V edge take long steps. At ss_m40C xor2_1's output slew read 11.9 us where tighter tolerances give 5.3 us, and signoff's arcs check failed 107 of 294 items. Over long steps the trapezoidal rule also rang in the currents, so inv_1's settled supply current read 3.73 nA against 5.11 nA at the operating point, and the input source carried 6.9 nA of alternating sign (section 5.8).
+     - high
+     - The characteriser's transients use gear integration with abstol and chgtol of 1e-16, trtol of 0.15 and reltol of 1e-4. The reltol came from inv_1's delay at tt_027C, 512 ns and 7 fF, which lay 3% off a run of 1 ns steps with ngspice's 1e-3 and 0.4% off with 1e-4. Against abstol 1.25e-16 and chgtol 1e-16, tolerances of 1e-17 and 1e-18 moved no delay or slew of xor2_1 at ss_m40C, 160 ns and 6 fF, by more than 0.05%.
+     - signoff's arcs check passes every delay and slew of the five cells at both corners. ``tests/test_characterise.py`` compares one delay, one slew, one pin capacitance, one leakage state and one energy with simulations of its own.
+   * - E2
+     - A window of 100 us after each edge, signoff's ``step_ns`` of finding P2, ends long before VB settles at ss_m40C. The slowest body, xnor2_1's with its output rising, needs 5.3 ms to come within 2% of its swing. With that window signoff's arcs check read 1.85 fJ for inv_1's rise plus fall energy at ss_m40C against 3.42 fJ over the whole settling.
+     - medium
+     - ``step_ns = 8000000`` in the configuration's [library], and the characteriser's windows are as long. On 2 cores, signoff's logic and arcs checks took 17.2 s against 14.7 s with 100 us (section 5.8).
+     - signoff's arcs check passes every energy at ss_m40C.
+   * - E3
+     - Liberty holds the edge part plus the body part of "safebody architecture", section 7. The body part counts every charge that the BBG moves into VB, but part of VB's capacitance lies to VDD and returns its charge to VDD, and the logic's junction leakage moves with VB while it settles. At tt_027C, 2 ns and 7 fF, inv_1's rise plus fall reads 3.10 fJ in Liberty against 1.81 fJ of net supply energy less the final state's leakage in signoff's arcs check, and xor2_1 and xnor2_1 read 8.73 and 8.68 fJ against 6.10 and 5.95 fJ. At ss_m40C every cell lies within the factor of 1.35 that the check allows.
+     - medium
+     - None within the plan, whose definition the characteriser keeps. A body part taken from the supply's net charge while VB settles would agree with signoff, and is a change of the plan's section 7.
+     - Listed as the three ``safebody:arcs:*/tt_027C/energy/Y`` rows of ``signoff/pending``.
+   * - E4
+     - signoff's arcs check failed inv_1's output rise slew at tt_027C, 512 ns and 7 fF, with 246.8 ns against the table's 224.8 ns. signoff's own trial deck, run again by hand, gives 246.8 ns with the reltol of 1e-3 that it sets, and 224.7 ns when only that is made 1e-5. The same circuit from its operating point with steps of at most 1 ns gives 224.7 ns.
+     - low
+     - None in the design, which the table describes. The item stands in ``signoff/pending`` as a 'tool:' row.
+     - ``tests/test_characterise.py::test_slowest_input_slew_equals_a_one_nanosecond_step_run`` holds the table's delay and slew at that point within 2% of the 1 ns run.
+
 4. Cases of the second review
 =============================
 
@@ -151,7 +183,7 @@ These findings came up while the cells were built, and each is fixed at its caus
      - The history bench measures the second edge after the shortest interval that toggles the output, when the output has barely swung. At ss_m40C, inv_1's fall after such an interval took 379 ns, and 4,869 ns once the output had reached full swing with VB still near 0 V. The settled fall took 127 ns (section 5.3).
      - yes
      - The history bench starts the measured edge only after the output and the internal nodes have reached their full levels, sweeps the interval from there while VB is still unsettled, and takes the greatest delay for the history row and for the late derate.
-     - Not built yet; listed as ``plan:review:history_interval``.
+     - ``benches/history.py``, the [[bench]] history of the configuration (section 5.9). A stack node that ends between the rails drifts with VB for milliseconds, 6.96 ms for xor2_1's n2 at ss_m40C, so only nets that end at a rail set the full level. ``tests/test_history.py`` compares inv_1's ratio at tt_027C with a deck of its own.
    * - C2
      - The junction bench adds kit diodes on areas where the extracted transistors already carry their own junctions, so each junction counts twice. For inv_1 at tt and 125 C with Y high, counting twice lowered VB from 0.3788 V to 0.3323 V, and the added diode read 53.5 nA where the junction alone carries 59.1 nA (section 5.4). The diode reads low, though not by half, since the kit's diode carries about three times the transistor's junction current at the same bias.
      - in part
@@ -166,7 +198,7 @@ These findings came up while the cells were built, and each is fixed at its caus
      - Liberty energy and the kit energy comparison leave out the charge of the deep nwell's junction, and a window that ends with the output edge misses the charge of VB, which settles over microseconds. Magic's extraction by ``signoff extract signoff/safebody.toml`` on 2026-12-19 does carry 7.8 fF between VB and VSS for inv_1 and 12.8 fF for xor2_1, the sums of their capacitors between those nets, as linear capacitance, so the charge is not wholly absent. An earlier extraction of inv_1, before its layout changed, gave the 7.4 fF that the form bench puts on VB. The window half holds.
      - in part
      - Both energy measurements include the well diodes and integrate until VB settles, less the static current. If signoff's arcs check cannot accept such an energy, a 'tool:' row stands in the pending list.
-     - Not built yet; listed as ``plan:review:body_energy``.
+     - Liberty's body part integrates until VB is within 2% of its swing (finding E2), and ``tests/test_characterise.py`` compares one with VB's extracted capacitance times its swing times VDD. The kit comparison bench is not built yet; listed as ``plan:review:body_energy``. signoff's arcs check accepts the energy at ss_m40C and not at tt_027C, where the definition itself differs from the supply's net energy (finding E3), so no 'tool:' row stands.
 
 5. Figures
 ==========
@@ -468,3 +500,100 @@ The probe's two-stage history figures match the delay at the shortest interval. 
      - 0.70
    * - all
      - 2.80
+
+5.8 Characterisation
+--------------------
+
+``make liberty`` characterises the five cells at both corners in one ngspice run for each cell and corner. Under ``taskset -c 0,1`` the runs took the minutes of the following table, 1.43 minutes in all, with every input edge followed by the 8 ms window of finding E2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - tt_027C
+     - ss_m40C
+   * - safebody__inv_1
+     - 2
+     - 0.17
+     - 0.18
+   * - safebody__xor2_1
+     - 8
+     - 0.47
+     - 0.46
+   * - safebody__xnor2_1
+     - 8
+     - 0.45
+     - 0.47
+   * - safebody__gt1_1
+     - 4
+     - 0.25
+     - 0.25
+   * - safebody__tap_1
+     - 0
+     - 0.00
+     - 0.00
+
+With a window of 20 ms, the time for VB to come within 2% of its swing after an output rise at ss_m40C was at most 3.1 ms for inv_1, 4.0 ms for gt1_1, 5.2 ms for xor2_1 and 5.3 ms for xnor2_1. ``signoff run signoff/safebody.toml --only logic,arcs`` under ``taskset -c 0,1`` took 17.2 s with ``step_ns`` at 8 ms and 14.7 s at 100 us.
+
+The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, whose eight arcs the following table gives for three settings. The first is ngspice's defaults with a largest step of 40 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Defaults, delay and slew (ns)
+     - abstol 1.25e-16, chgtol 1e-16, gear (ns)
+     - abstol 1e-17, chgtol 1e-18, gear (ns)
+   * - A rise to Y rise when !B
+     - 20,583 and 11,902
+     - 20,759 and 10,329
+     - 20,760 and 10,328
+   * - A fall to Y fall when !B
+     - 16,992 and 6,925
+     - 17,149 and 5,291
+     - 17,150 and 5,289
+   * - A rise to Y fall when B
+     - 20,923 and 7,871
+     - 21,314 and 5,355
+     - 21,315 and 5,353
+   * - B rise to Y fall when A
+     - 18,379 and 7,332
+     - 18,810 and 4,945
+     - 18,811 and 4,944
+
+5.9 History
+-----------
+
+``signoff run signoff/safebody.toml`` ran the history bench at both corners, with the input slew and load of each corner's second grid point (8 ns and 14 fF at tt_027C, 640 ns and 14 fF at ss_m40C). The following table gives, for each cell, its greatest ratio of worst-history delay to the static twin's delay over its arcs, and its late derates as ``build/history/derate_CORNER.tcl`` holds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ratio to twin, tt_027C
+     - Ratio to twin, ss_m40C
+     - Derate rise and fall, tt_027C
+     - Derate rise and fall, ss_m40C
+   * - safebody__inv_1
+     - 0.828
+     - 0.987
+     - 8.07 and 5.23
+     - 10.73 and 16.51
+   * - safebody__xor2_1
+     - 0.727
+     - 0.659
+     - 1.00 and 1.00
+     - 1.00 and 1.00
+   * - safebody__xnor2_1
+     - 0.676
+     - 0.602
+     - 1.00 and 1.00
+     - 1.00 and 1.00
+   * - safebody__gt1_1
+     - 0.670
+     - 0.587
+     - 1.00 and 1.00
+     - 1.00 and 1.37
+
+inv_1's output fall at ss_m40C decides the history row, 9,307 ns right after full level against the twin's 9,431 ns and the settled 564 ns. The two-stage cells are faster right after an opposite edge than settled, 9,188 ns against 23,483 ns for xor2_1's A rise when !B at ss_m40C, and their derates above 1 lie within 0.03% of it, the difference between two runs of the same settled edge. gt1_1's B rise when A at ss_m40C is the one two-stage arc that is slower after its opposite edge.

@@ -1,5 +1,5 @@
 // safebody__gt1_1
-// Written by safebody.views.verilog from the cell's function table; do not edit.
+// Written by safebody.characterise: function table, and specify delays from the tt_027C Liberty at 8 ns and 14 fF; do not edit.
 `timescale 1ns / 1ps
 `celldefine
 module safebody__gt1_1 (
@@ -13,5 +13,9 @@ module safebody__gt1_1 (
 `endif
 );
     assign Y = (A & ~B);
+    specify
+        if (!B) (A => Y) = (203.4782, 115.2782);
+        if (A) (B => Y) = (217.4013, 128.0873);
+    endspecify
 endmodule
 `endcelldefine

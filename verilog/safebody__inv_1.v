@@ -1,5 +1,5 @@
 // safebody__inv_1
-// Written by safebody.views.verilog from the cell's function table; do not edit.
+// Written by safebody.characterise: function table, and specify delays from the tt_027C Liberty at 8 ns and 14 fF; do not edit.
 `timescale 1ns / 1ps
 `celldefine
 module safebody__inv_1 (
@@ -12,5 +12,8 @@ module safebody__inv_1 (
 `endif
 );
     assign Y = (~A);
+    specify
+        (A => Y) = (8.1391, 15.6001);
+    endspecify
 endmodule
 `endcelldefine

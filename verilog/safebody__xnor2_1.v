@@ -1,5 +1,5 @@
 // safebody__xnor2_1
-// Written by safebody.views.verilog from the cell's function table; do not edit.
+// Written by safebody.characterise: function table, and specify delays from the tt_027C Liberty at 8 ns and 14 fF; do not edit.
 `timescale 1ns / 1ps
 `celldefine
 module safebody__xnor2_1 (
@@ -13,5 +13,11 @@ module safebody__xnor2_1 (
 `endif
 );
     assign Y = (~A & ~B) | (A & B);
+    specify
+        if (!B) (A => Y) = (276.1792, 260.3749);
+        if (B) (A => Y) = (221.9541, 205.8116);
+        if (!A) (B => Y) = (299.3663, 281.9441);
+        if (A) (B => Y) = (229.8328, 212.9574);
+    endspecify
 endmodule
 `endcelldefine

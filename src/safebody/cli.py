@@ -5,7 +5,9 @@
 import argparse
 import sys
 
-from safebody import cells
+from safebody import cells, characterise, spice
+
+CENTRAL = ["safebody__inv_1", "safebody__xor2_1", "safebody__xnor2_1", "safebody__gt1_1", "safebody__tap_1"]
 
 
 def _drives(text):
@@ -15,6 +17,13 @@ def _drives(text):
         raise argparse.ArgumentTypeError(f"drives are whole numbers separated by commas, not {text!r}")
 
 
+def _names(text):
+    names = [part for part in text.split(",") if part]
+    if not names:
+        raise argparse.ArgumentTypeError("give at least one name")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="safebody")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -22,7 +31,27 @@ def main(argv=None):
     gen.add_argument("family", help="cell family, such as inv or tap")
     gen.add_argument("--drive", type=_drives, default=[1], help="drives, such as 1 or 1,2,4")
     gen.add_argument("--out", default="build/cells", help="folder for the views")
+    char = commands.add_parser("char", help="characterise built cells and write Liberty")
+    char.add_argument("--corners", type=_names, default=["tt_027C", "ss_m40C"], help="corners, such as tt_027C")
+    char.add_argument("--cells", type=_names, default=CENTRAL, help="cells by full name")
+    char.add_argument("--views", default="build/cells", help="folder of the LEF and Verilog views")
+    char.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     args = parser.parse_args(argv)
+
+    if args.command == "char":
+        unknown = [c for c in args.corners if c not in spice.CORNERS or c not in characterise.GRIDS]
+        if unknown:
+            print(f"safebody: no corner {', '.join(unknown)}; the corners are {sorted(characterise.GRIDS)}",
+                  file=sys.stderr)
+            return 2
+        try:
+            results = characterise.characterise(args.cells, args.corners)
+            for path in characterise.write_views(args.cells, args.corners, results, args.views, args.out):
+                print(path)
+        except (characterise.CharacteriseError, spice.SpiceError, ValueError, KeyError) as error:
+            print(f"safebody: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.command == "gen":
         try:

@@ -22,7 +22,17 @@ def sum_of_products(function, output):
     return " | ".join(terms)
 
 
-def verilog_text(topology):
+def specify_lines(delays):
+    """A specify block from (condition, pin, output, rise, fall) rows, in ns."""
+    lines = ["    specify"]
+    for condition, pin, output, rise, fall in delays:
+        prefix = f"if ({condition}) " if condition else ""
+        lines.append(f"        {prefix}({pin} => {output}) = ({rise:.4f}, {fall:.4f});")
+    lines.append("    endspecify")
+    return lines
+
+
+def verilog_text(topology, delays=None, note=None):
     if not isinstance(topology, Topology):
         raise TypeError(f"a Verilog model needs a topology, not {type(topology).__name__}")
     topology.check()
@@ -32,7 +42,7 @@ def verilog_text(topology):
     supplies = [f"    inout  {p}" for p in SUPPLIES]
     lines = [
         f"// {name}",
-        "// Written by safebody.views.verilog from the cell's function table; do not edit.",
+        note or "// Written by safebody.views.verilog from the cell's function table; do not edit.",
         "`timescale 1ns / 1ps",
         "`celldefine",
         f"module {name} (",
@@ -48,6 +58,8 @@ def verilog_text(topology):
             raise ValueError(f"{name}: the function table's pins differ from the topology's")
         for output in function.outputs:
             lines.append(f"    assign {output} = {sum_of_products(function, output)};")
+        if delays:
+            lines += specify_lines(delays)
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,629 @@
+# ==============================================================================
+# test_characterise.py    Characteriser arithmetic, run files and second simulations
+# ==============================================================================
+
+import csv
+import json
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from safebody import characterise, functions, spice
+from safebody.characterise import CharacteriseError
+from safebody.views import liberty
+
+ROOT     = Path(__file__).resolve().parents[1]
+CELL     = "safebody__inv_1"
+CORNER   = spice.CORNERS["tt_027C"]
+GRID     = characterise.GRIDS["tt_027C"]
+INV      = functions.function_of("inv")
+
+NETLIST  = ROOT / "build" / "extracted" / f"{CELL}.spice"
+RUNS     = ROOT / "build" / "char" / "tt_027C" / CELL
+LIBRARY  = ROOT / "build" / "lib" / "safebody_tt_027C.lib"
+BODY     = ROOT / "build" / "lib" / "safebody_tt_027C.body.csv"
+
+# inv_1's run at slew index 1 and load index 1, in deck order
+FALL_RUN = 6       # A rise to Y fall
+
+
+def built(path):
+    """A file under build/, or a failure that says how to build it."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; `make liberty` builds it")
+    return path
+
+
+def label(number):
+    """The label that characterise_cell gives run NUMBER of inv_1 at tt_027C."""
+    arc, (s, l) = characterise.runs_of(INV, GRID)[number]
+    return f"{CELL} at {CORNER.name}, arc {arc.label}, slew {GRID.slews[s]:g} ns, load {GRID.loads[l]:g} fF"
+
+
+def test_missing_build_file_fails_with_the_make_target(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="`make liberty` builds it"):
+        built(tmp_path / "nokit.lib")
+
+
+# ------------------------------------------------------------------------------
+# Crossing and arrival
+# ------------------------------------------------------------------------------
+
+def test_waveform_just_below_the_level_is_not_extrapolated():
+    times = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(CharacteriseError, match="never crosses 0.25 V going rise .it reaches 0.2499 V"):
+        characterise.crossing(times, [0.0, 0.2, 0.2499, 0.2499], 0.25, "rise", 0.0, "here")
+    with pytest.raises(CharacteriseError, match="never crosses 0.25 V going fall .it reaches 0.2501 V"):
+        characterise.crossing(times, [0.5, 0.3, 0.2501, 0.2501], 0.25, "fall", 0.0, "here")
+
+
+def test_waveform_just_above_the_level_crosses():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert characterise.crossing(times, [0.0, 0.2, 0.2501, 0.2501], 0.25, "rise", 0.0, "here") \
+        == pytest.approx(1.0 + 0.05 / 0.0501)
+
+
+def test_crossing_is_interpolated_between_rows():
+    # 0.1 V at 1 ns and 0.3 V at 2 ns put 0.25 V at 1.75 ns
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    assert characterise.crossing(times, [0.0, 0.1, 0.3, 0.5], 0.25, "rise", 0.0, "here") \
+        == pytest.approx(1.75e-9, rel=1e-12)
+    assert characterise.crossing(times, [0.5, 0.4, 0.2, 0.0], 0.25, "fall", 0.0, "here") \
+        == pytest.approx(1.75e-9, rel=1e-12)
+
+
+def test_crossing_before_the_start_is_passed_over():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.5, 0.0, 0.0, 0.5]
+    assert characterise.crossing(times, values, 0.25, "rise", 2.0, "here") == pytest.approx(3.5)
+
+
+def test_arrival_just_outside_the_band_fails():
+    # the band is 2% of a 0.5 V swing, 10 mV
+    times = [0.0, 1.0, 2.0]
+    with pytest.raises(CharacteriseError, match="here: ends at 0.4899 V, not within 2% .* the window is too short"):
+        characterise.arrival(times, [0.0, 0.3, 0.4899], 0.5, 0.0, "here")
+
+
+def test_arrival_just_inside_the_band_is_the_first_row_that_stays():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert characterise.arrival(times, [0.0, 0.3, 0.495, 0.4901], 0.5, 0.0, "here") == 2.0
+    assert characterise.arrival(times, [0.5, 0.2, 0.0049, 0.0099], 0.0, 0.0, "here") == 2.0
+
+
+# ------------------------------------------------------------------------------
+# Slowest side state
+# ------------------------------------------------------------------------------
+
+def test_slowest_takes_the_greater_delay_at_each_point():
+    x = [[1.0, 5.0], [3.0, 4.0]]
+    y = [[2.0, 4.0], [3.0, 6.0]]
+    assert characterise.slowest({"X": x, "Y": y}) == [[2.0, 5.0], [3.0, 6.0]]
+    assert characterise.slowest({"Y": y, "X": x}) == [[2.0, 5.0], [3.0, 6.0]]
+
+
+def test_slowest_with_the_tables_swapped():
+    x = [[2.0, 4.0], [3.0, 6.0]]
+    y = [[1.0, 5.0], [3.0, 4.0]]
+    assert characterise.slowest({"X": x, "Y": y}) == [[2.0, 5.0], [3.0, 6.0]]
+    assert characterise.slowest({"Y": y, "X": x}) == [[2.0, 5.0], [3.0, 6.0]]
+
+
+@pytest.mark.parametrize("tables", [
+    {"X": [[1.0, 2.0]], "Y": [[1.0, 2.0], [3.0, 4.0]]},
+    {"X": [[1.0, 2.0], [3.0, 4.0]], "Y": [[1.0, 2.0], [3.0]]},
+    {"X": [[1.0, 2.0], [3.0, 4.0]], "Y": [[1.0, 2.0, 0.0], [3.0, 4.0, 0.0]]},
+], ids=["rows", "ragged", "columns"])
+def test_slowest_refuses_tables_of_different_shape(tables):
+    with pytest.raises(CharacteriseError, match="differ in shape"):
+        characterise.slowest(tables)
+
+
+def test_slowest_refuses_a_ragged_table():
+    # a lone table whose second row is longer would lose its last value
+    with pytest.raises(CharacteriseError):
+        characterise.slowest({"X": [[1.0], [2.0, 3.0]]})
+
+
+def test_slowest_refuses_no_table():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        characterise.slowest({})
+
+
+# ------------------------------------------------------------------------------
+# Arcs
+# ------------------------------------------------------------------------------
+
+def arcs(family):
+    return sorted((a.pin, a.edge, a.when, a.output, a.output_edge, a.sense)
+                  for a in characterise.arcs_of(functions.function_of(family)))
+
+
+def test_inv_has_two_arcs():
+    assert arcs("inv") == [
+        ("A", "fall", "", "Y", "rise", "negative_unate"),
+        ("A", "rise", "", "Y", "fall", "negative_unate"),
+    ]
+
+
+def test_xor2_has_eight_arcs():
+    assert arcs("xor2") == sorted([
+        ("A", "rise", "!B", "Y", "rise", "positive_unate"),
+        ("A", "fall", "!B", "Y", "fall", "positive_unate"),
+        ("A", "rise", "B",  "Y", "fall", "negative_unate"),
+        ("A", "fall", "B",  "Y", "rise", "negative_unate"),
+        ("B", "rise", "!A", "Y", "rise", "positive_unate"),
+        ("B", "fall", "!A", "Y", "fall", "positive_unate"),
+        ("B", "rise", "A",  "Y", "fall", "negative_unate"),
+        ("B", "fall", "A",  "Y", "rise", "negative_unate"),
+    ])
+
+
+def test_xnor2_has_eight_arcs():
+    assert arcs("xnor2") == sorted([
+        ("A", "rise", "!B", "Y", "fall", "negative_unate"),
+        ("A", "fall", "!B", "Y", "rise", "negative_unate"),
+        ("A", "rise", "B",  "Y", "rise", "positive_unate"),
+        ("A", "fall", "B",  "Y", "fall", "positive_unate"),
+        ("B", "rise", "!A", "Y", "fall", "negative_unate"),
+        ("B", "fall", "!A", "Y", "rise", "negative_unate"),
+        ("B", "rise", "A",  "Y", "rise", "positive_unate"),
+        ("B", "fall", "A",  "Y", "fall", "positive_unate"),
+    ])
+
+
+def test_gt1_has_four_arcs():
+    assert arcs("gt1") == sorted([
+        ("A", "rise", "!B", "Y", "rise", "positive_unate"),
+        ("A", "fall", "!B", "Y", "fall", "positive_unate"),
+        ("B", "rise", "A",  "Y", "fall", "negative_unate"),
+        ("B", "fall", "A",  "Y", "rise", "negative_unate"),
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Run files
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def run_inputs():
+    """Netlist, probe names and operating points of inv_1's tt_027C run."""
+    netlist = characterise.read_netlist(built(NETLIST), CELL)
+    figures = json.loads(built(RUNS / "figures.json").read_text())
+    built(RUNS / f"run_{FALL_RUN:04d}.txt")
+    return {"netlist": netlist, "names": characterise.probes(INV, netlist), "figures": figures}
+
+
+def damaged(tmp_path, change):
+    """A copy of the A rise run with one change to its lines."""
+    lines = (RUNS / f"run_{FALL_RUN:04d}.txt").read_text().splitlines()
+    path = tmp_path / f"run_{FALL_RUN:04d}.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def replace_field(line, index, value):
+    fields = line.split()
+    fields[index] = value
+    return " ".join(fields)
+
+
+def names_cell_arc_and_corner(error):
+    message = str(error.value)
+    assert CELL in message and CORNER.name in message and "arc A rise to Y fall" in message, message
+
+
+def test_intact_run_file_is_read(run_inputs):
+    columns = characterise.read_waveform(RUNS / f"run_{FALL_RUN:04d}.txt", run_inputs["names"], label(FALL_RUN))
+    assert list(columns) == ["time"] + run_inputs["names"]
+    assert len(columns["time"]) > 100
+
+
+def test_missing_run_file_fails(run_inputs, tmp_path):
+    with pytest.raises(CharacteriseError, match=f"ngspice wrote no run_{FALL_RUN:04d}.txt") as error:
+        characterise.read_waveform(tmp_path / f"run_{FALL_RUN:04d}.txt", run_inputs["names"], label(FALL_RUN))
+    names_cell_arc_and_corner(error)
+
+
+GARBLED = {
+    "word":         (lambda lines: lines[:10] + [replace_field(lines[10], 2, "0.4x9")] + lines[11:], "not numbers"),
+    "nan":          (lambda lines: lines[:10] + [replace_field(lines[10], 2, "nan")] + lines[11:], "nan or inf"),
+    "short row":    (lambda lines: lines[:10] + [" ".join(lines[10].split()[:-1])] + lines[11:], "line 11 has 6 fields"),
+    "header":       (lambda lines: [lines[0].replace("v(y)", "v(x)")] + lines[1:], "has columns"),
+    "no time":      (lambda lines: [lines[0].replace("time", "")] + lines[1:], "has columns"),
+    "blank header": (lambda lines: [""] + lines[1:], "has columns"),
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_garbled_run_file_fails(run_inputs, tmp_path, kind):
+    change, message = GARBLED[kind]
+    path = damaged(tmp_path, change)
+    with pytest.raises(CharacteriseError, match=message) as error:
+        characterise.read_waveform(path, run_inputs["names"], label(FALL_RUN))
+    names_cell_arc_and_corner(error)
+
+
+def test_missing_operating_point_figure_fails(run_inputs):
+    # operating points are read once for the cell, before any arc, so the
+    # message names the state's figure in place of an arc
+    figures = dict(run_inputs["figures"])
+    del figures["op_1_supply"]
+    with pytest.raises(CharacteriseError, match="no operating point figure 'op_1_supply'") as error:
+        characterise.read_states(figures, INV, run_inputs["netlist"], f"{CELL} at {CORNER.name}")
+    assert f"{CELL} at {CORNER.name}" in str(error.value)
+
+
+def test_output_that_never_crosses_within_its_window_fails(run_inputs, tmp_path):
+    # the window ends at 10 ns, after the input's 3.5 ns and before the output's
+    path = damaged(tmp_path, lambda lines: lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <= 10e-9])
+    columns = characterise.read_waveform(path, run_inputs["names"], label(FALL_RUN))
+    states = characterise.read_states(run_inputs["figures"], INV, run_inputs["netlist"], f"{CELL} at {CORNER.name}")
+    arc, (s, l) = characterise.runs_of(INV, GRID)[FALL_RUN]
+    with pytest.raises(CharacteriseError, match="never crosses 0.25 V going fall") as error:
+        characterise.measure_run(columns, arc, GRID.slews[s], GRID.loads[l], CORNER.vdd, states, INV,
+                                 run_inputs["netlist"], label(FALL_RUN))
+    names_cell_arc_and_corner(error)
+
+
+@pytest.fixture
+def cached_copy(tmp_path, monkeypatch):
+    """A copy of inv_1's tt_027C run folder, which must be taken as cached."""
+    built(RUNS / "key.txt")
+    folder = tmp_path / "run"
+    shutil.copytree(RUNS, folder)
+
+    def no_ngspice(*arguments, **options):
+        pytest.fail(f"the run in {RUNS} does not match its deck; `make liberty` builds it again")
+
+    monkeypatch.setattr(characterise.spice, "run", no_ngspice)
+    return folder
+
+
+def test_characterise_cell_names_a_garbled_run(cached_copy):
+    path = cached_copy / f"run_{FALL_RUN:04d}.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:10] + [replace_field(lines[10], 2, "0.4x9")] + lines[11:]) + "\n")
+    with pytest.raises(CharacteriseError) as error:
+        characterise.characterise_cell(CELL, CORNER, GRID, cached_copy, netlist_path=NETLIST)
+    assert str(error.value).startswith(f"{label(FALL_RUN)}: run_{FALL_RUN:04d}.txt line 11 is not numbers")
+
+
+def test_characterise_cell_names_a_missing_operating_point(cached_copy):
+    path = cached_copy / "figures.json"
+    figures = json.loads(path.read_text())
+    del figures["op_1_supply"]
+    path.write_text(json.dumps(figures))
+    with pytest.raises(CharacteriseError) as error:
+        characterise.characterise_cell(CELL, CORNER, GRID, cached_copy, netlist_path=NETLIST)
+    assert str(error.value) == f"{CELL} at {CORNER.name}: no operating point figure 'op_1_supply'"
+
+
+# ------------------------------------------------------------------------------
+# Liberty reader
+# ------------------------------------------------------------------------------
+
+def small_library():
+    grid = characterise.Grid(slews=(1.0,), loads=(6.0, 12.0))
+    entry = {
+        "name":      CELL,
+        "area":      1.0,
+        "function":  {"Y": "!A"},
+        "pins":      {"A": {"both": 1.0, "rise": 1.0, "fall": 1.0}},
+        "leakage":   {"A": 1.0, "!A": 2.0},
+        "timing":    [{"output": "Y", "pin": "A", "when": "", "sense": "negative_unate",
+                       "cell_rise": [[1.0, 2.0]], "cell_fall": [[3.0, 4.0]],
+                       "rise_transition": [[5.0, 6.0]], "fall_transition": [[7.0, 8.0]],
+                       "rise_energy": [[0.1, 0.2]], "fall_energy": [[0.3, 0.4]]}],
+    }
+    return liberty.library_text("safebody_tt_027C", CORNER, grid, [entry])
+
+
+def test_liberty_tables_are_read_back(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(small_library())
+    assert liberty.read_tables(path) == {(CELL, "Y", "A", ""): {
+        "cell_rise": [[1.0, 2.0]], "cell_fall": [[3.0, 4.0]],
+        "rise_transition": [[5.0, 6.0]], "fall_transition": [[7.0, 8.0]]}}
+
+
+def test_liberty_without_a_library_group_fails(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(small_library().replace("library (safebody_tt_027C) {", "group (safebody_tt_027C) {"))
+    with pytest.raises(ValueError, match="holds no library group"):
+        liberty.read_tables(path)
+
+
+def test_liberty_row_that_is_not_numbers_fails(tmp_path):
+    path = tmp_path / "small.lib"
+    text = small_library()
+    assert text.count('"3, 4"') == 1
+    path.write_text(text.replace('"3, 4"', '"3, x4"'))
+    with pytest.raises(ValueError, match=f"cell {CELL} has a table row that is not numbers: 3, x4"):
+        liberty.read_tables(path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        liberty.read_tables(tmp_path / "nokit.lib")
+
+
+# ------------------------------------------------------------------------------
+# Liberty figures by regex
+# ------------------------------------------------------------------------------
+
+NUMBER      = r"[-+]?[\d.]+(?:[eE][-+]?\d+)?"
+INDEX       = re.compile(r'index_(\d) \("([^"]*)"\);')
+LEAKAGE     = re.compile(rf'leakage_power \(\) \{{\s*when : "([^"]*)";\s*value : ({NUMBER});')
+CAPACITANCE = re.compile(rf"pin \((\w+)\) \{{\s*direction : input;\s*capacitance : ({NUMBER});\s*"
+                         rf"rise_capacitance : ({NUMBER});\s*fall_capacitance : ({NUMBER});")
+POWER       = re.compile(r'internal_power \(\) \{\s*related_pin : "(\w+)";\s*'
+                         r"rise_power \(energy_template\) \{\s*values \((.*?)\);\s*\}\s*"
+                         r"fall_power \(energy_template\) \{\s*values \((.*?)\);", re.S)
+
+
+def rows_of(values):
+    return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+
+
+@pytest.fixture(scope="module")
+def library():
+    """inv_1's tables, indices, leakage, pin capacitance and internal energy."""
+    text = built(LIBRARY).read_text()
+    block = re.search(rf"^  cell \({CELL}\) \{{$(.*?)^  \}}$", text, re.S | re.M)
+    assert block, f"{LIBRARY} holds no cell {CELL}"
+    block = block.group(1)
+    indices = {int(n): [float(v) for v in values.split(",")] for n, values in INDEX.findall(text)[:2]}
+    capacitance = CAPACITANCE.findall(block)
+    power = POWER.findall(block)
+    leakage = dict(LEAKAGE.findall(block))
+    assert set(indices) == {1, 2} and len(capacitance) == 1 and len(power) == 1 and set(leakage) == {"A", "!A"}, \
+        f"{LIBRARY}: cell {CELL} lacks an index, a pin capacitance, its internal power or a leakage state"
+    tables = liberty.read_tables(LIBRARY)[(CELL, "Y", "A", "")]
+    return {
+        "slews":        indices[1],
+        "loads":        indices[2],
+        "tables":       tables,
+        "leakage":      {when: float(value) for when, value in leakage.items()},
+        "capacitance":  dict(zip(("both", "rise", "fall"), (float(v) for v in capacitance[0][1:]))),
+        "rise_power":   rows_of(power[0][1]),
+        "fall_power":   rows_of(power[0][2]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------------------
+
+POINT      = (1, 1)       # slew and load index of every compared figure
+WINDOW     = 20e-6        # s, VB settles in about 3 us at tt_027C
+START      = 1e-9         # s, where every input edge starts
+TOLERANCE  = {"edge": 0.02, "capacitance": 0.02, "leakage": 0.01, "energy": 0.05}
+
+
+def pullup_probe():
+    """Drain current of the BBG's pfet_01v8_hvt, from VDD into VB."""
+    found = re.findall(r"^(X\S+) vb A VDD vb sky130_fd_pr__pfet_01v8_hvt ", built(NETLIST).read_text(), re.M)
+    assert len(found) == 1, f"{NETLIST}: the BBG pull-up from VDD into vb is not one device: {found}"
+    return f"@m.xdut.{found[0].lower()}.msky130_fd_pr__pfet_01v8_hvt[id]"
+
+
+def bench(title, source, load_ff, analyses):
+    return spice.header(CORNER, title=title) + "\n".join([
+        f".option {characterise.TRANSIENT}",
+        f".include {built(NETLIST)}",
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        f"VIN A 0 {source}",
+        f"XDUT A Y VDD VSS {CELL}",
+        f"CL Y 0 {load_ff:g}f",
+        ".control",
+        "set num_threads=1",
+        f"save v(a) v(y) v(xdut.vb) i(vdd) i(vin) {pullup_probe()}",
+        *analyses,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def ramp(low, high, slew_ns):
+    full = slew_ns / 0.8
+    return f"PWL(0 {low} {START:g} {low} {START + full * 1e-9:g} {high})"
+
+
+def operating_deck():
+    probe = pullup_probe()
+    states = []
+    for state, level in (("a_low", 0), ("a_high", CORNER.vdd)):
+        states += [f"alter vin dc = {level:g}", "op",
+                   f'echo "{state}_supply = $&i(vdd)"', f'echo "{state}_pullup = $&{probe}"',
+                   f'echo "{state}_body = $&v(xdut.vb)"', f'echo "{state}_y = $&v(y)"']
+    return bench("inv_1 operating points", "DC 0", 6, states)
+
+
+OPERATING = [f"{state}_{name}" for state in ("a_low", "a_high") for name in ("supply", "pullup", "body", "y")]
+
+
+def edge_deck(slew_ns, load_ff):
+    """A rise then A fall, with ngspice's own delay, slew and input charge."""
+    vdd, stop = CORNER.vdd, WINDOW
+    return bench("inv_1 edges", ramp(0, vdd, slew_ns), load_ff, [
+        f"tran {stop / 200:g} {stop:g}",
+        f"meas tran fall_delay trig v(a) val={vdd / 2:g} rise=1 targ v(y) val={vdd / 2:g} fall=1",
+        f"meas tran fall_slew trig v(y) val={0.9 * vdd:g} fall=1 targ v(y) val={0.1 * vdd:g} fall=1",
+        f"meas tran rise_input integ i(vin) from=0 to={stop:g}",
+        f"alter @vin[pwl] = [ 0 {vdd:g} {START:g} {vdd:g} {START + slew_ns / 0.8 * 1e-9:g} 0 ]",
+        f"tran {stop / 200:g} {stop:g}",
+        f"meas tran rise_delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1",
+        f"meas tran rise_slew trig v(y) val={0.1 * vdd:g} rise=1 targ v(y) val={0.9 * vdd:g} rise=1",
+        f"meas tran fall_input integ i(vin) from=0 to={stop:g}",
+    ])
+
+
+EDGES = ["fall_delay", "fall_slew", "rise_input", "rise_delay", "rise_slew", "fall_input"]
+
+
+def energy_deck(slew_ns, load_ff, op):
+    """A fall, Y rise: the edge's end, the body's arrival and the charges up to them."""
+    vdd, stop, probe = CORNER.vdd, WINDOW, pullup_probe()
+    y_end = op["a_low_y"] - 0.02 * (op["a_low_y"] - op["a_high_y"])
+    vb_end = op["a_low_body"] - 0.02 * (op["a_low_body"] - op["a_high_body"])
+    return bench("inv_1 output rise energy", ramp(vdd, 0, slew_ns), load_ff, [
+        f"tran {stop / 200:g} {stop:g}",
+        f"meas tran t_edge when v(y)={y_end:.6g} rise=last",
+        f"meas tran t_settle when v(xdut.vb)={vb_end:.6g} rise=last",
+        "meas tran y_start find v(y) at=0",
+        "meas tran y_edge find v(y) at=$&t_edge",
+        "meas tran vb_edge find v(xdut.vb) at=$&t_edge",
+        f"meas tran supply_edge integ i(vdd) from={START:g} to=$&t_edge",
+        f"meas tran pullup_edge integ {probe} from={START:g} to=$&t_edge",
+        f"meas tran pullup_body integ {probe} from={START:g} to=$&t_settle",
+    ])
+
+
+ENERGY = ["t_edge", "t_settle", "y_start", "y_edge", "vb_edge", "supply_edge", "pullup_edge", "pullup_body"]
+
+
+@pytest.fixture(scope="module")
+def simulated(library, tmp_path_factory):
+    """Operating points, both edges and the output rise's energy, one thread a run."""
+    folder = tmp_path_factory.mktemp("second")
+    slew, load = library["slews"][POINT[0]], library["loads"][POINT[1]]
+    with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
+        op = pool.submit(spice.run, operating_deck(), folder / "op", OPERATING)
+        edges = pool.submit(spice.run, edge_deck(slew, load), folder / "edges", EDGES)
+        levels = op.result()
+        energy = pool.submit(spice.run, energy_deck(slew, load, levels), folder / "energy", ENERGY)
+        return {"op": levels, "edges": edges.result(), "energy": energy.result(), "slew": slew, "load": load}
+
+
+def near(ours, theirs, tolerance):
+    return abs(ours / theirs - 1) <= tolerance
+
+
+def test_delay_and_slew_equal_a_second_simulation(library, simulated, capsys):
+    s, l = POINT
+    edges, tables = simulated["edges"], library["tables"]
+    pairs = {
+        "cell_rise":        (edges["rise_delay"] * 1e9, tables["cell_rise"][s][l]),
+        "cell_fall":        (edges["fall_delay"] * 1e9, tables["cell_fall"][s][l]),
+        "rise_transition":  (edges["rise_slew"] * 1e9, tables["rise_transition"][s][l]),
+        "fall_transition":  (edges["fall_slew"] * 1e9, tables["fall_transition"][s][l]),
+    }
+    with capsys.disabled():
+        print(f"\ninv_1 tt_027C at {simulated['slew']:g} ns and {simulated['load']:g} fF (ns):")
+        for name, (ours, theirs) in pairs.items():
+            print(f"  {name:16s} second simulation {ours:9.4f}   Liberty {theirs:9.4f}")
+    for name, (ours, theirs) in pairs.items():
+        assert near(ours, theirs, TOLERANCE["edge"]), (name, ours, theirs)
+
+    # rise and fall far enough apart that a swapped edge fails above
+    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        for side in (0, 1):
+            assert not near(pairs[rise][side], pairs[fall][side], TOLERANCE["edge"]), (rise, fall, side)
+
+
+def test_pin_capacitance_equals_a_second_simulation(library, simulated, capsys):
+    # Liberty averages the charge over every grid point; this is one of them
+    vdd, edges, theirs = CORNER.vdd, simulated["edges"], library["capacitance"]
+    ours = {"rise": -edges["rise_input"] / vdd * 1e15, "fall": edges["fall_input"] / vdd * 1e15}
+    ours["both"] = (ours["rise"] + ours["fall"]) / 2
+    with capsys.disabled():
+        print(f"\ninv_1 tt_027C pin A capacitance over {WINDOW * 1e6:g} us (fF):")
+        for name in ("rise", "fall", "both"):
+            print(f"  {name:5s} second simulation {ours[name]:8.4f}   Liberty {theirs[name]:8.4f}")
+    for name in ("rise", "fall", "both"):
+        assert near(ours[name], theirs[name], TOLERANCE["capacitance"]), (name, ours[name], theirs[name])
+
+
+def test_leakage_equals_an_operating_point(library, simulated, capsys):
+    op, vdd = simulated["op"], CORNER.vdd
+    ours = {"!A": -vdd * op["a_low_supply"] * 1e9, "A": -vdd * op["a_high_supply"] * 1e9}
+    with capsys.disabled():
+        print("\ninv_1 tt_027C leakage (nW):")
+        for when in ("!A", "A"):
+            print(f"  {when:3s} operating point {ours[when]:9.5f}   Liberty {library['leakage'][when]:9.5f}")
+    for when in ("!A", "A"):
+        assert near(ours[when], library["leakage"][when], TOLERANCE["leakage"]), (when, ours[when])
+
+
+def test_output_rise_energy_equals_a_second_simulation(library, simulated, capsys):
+    op, energy, vdd = simulated["op"], simulated["energy"], CORNER.vdd
+    load = simulated["load"] * 1e-15
+
+    # The body moves in microseconds and the edge lasts nanoseconds, so the
+    # edge pays the leakage of the state before it.
+    assert energy["vb_edge"] < op["a_high_body"] + 0.1 * (op["a_low_body"] - op["a_high_body"])
+    leakage = -op["a_high_supply"] - op["a_high_pullup"]
+
+    # edge part
+    edge_time = energy["t_edge"] - START
+    charge = -energy["supply_edge"] - energy["pullup_edge"] - leakage * edge_time
+    edge = vdd * (charge - load * (energy["y_edge"] - energy["y_start"]))
+
+    # body part
+    body = vdd * (energy["pullup_body"] - op["a_low_pullup"] * (energy["t_settle"] - START))
+
+    ours, theirs = (edge + body) * 1e15, library["rise_power"][POINT[0]][POINT[1]]
+    with capsys.disabled():
+        print(f"\ninv_1 tt_027C output rise energy at {simulated['slew']:g} ns and {simulated['load']:g} fF: "
+              f"second simulation {ours:.4f} fJ (edge {edge * 1e15:.4f}, body {body * 1e15:.4f}, "
+              f"VB within 2% at {energy['t_settle'] * 1e6:.3f} us), Liberty {theirs:.4f} fJ")
+    assert near(ours, theirs, TOLERANCE["energy"]), (ours, theirs)
+
+
+def test_body_part_equals_a_hand_calculation(library, simulated, capsys):
+    # extracted capacitors on vb, times VB's swing, times VDD
+    capacitors = re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", built(NETLIST).read_text(), re.M)
+    on_body = [float(value) for a, b, value in capacitors if "vb" in (a, b)]
+    assert on_body, f"{NETLIST} holds no capacitor on vb"
+    op = simulated["op"]
+    swing = op["a_low_body"] - op["a_high_body"]
+    hand = sum(on_body) * swing * CORNER.vdd * 1e15
+
+    # body report at the compared point
+    lines = [line for line in built(BODY).read_text().splitlines() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    assert rows and list(rows[0])[:8] == ["cell", "output", "pin", "when", "output_edge", "slew_index",
+                                          "load_index", "body_fj"], f"{BODY} has no body_fj column"
+    found = [row for row in rows if row["cell"] == CELL and row["output_edge"] == "rise"
+             and (int(row["slew_index"]), int(row["load_index"])) == POINT]
+    assert len(found) == 1, f"{BODY} has {len(found)} rows for {CELL}'s output rise at {POINT}"
+    reported = float(found[0]["body_fj"])
+    assert near(float(found[0]["total_fj"]), library["rise_power"][POINT[0]][POINT[1]], 1e-3)
+
+    with capsys.disabled():
+        print(f"\ninv_1 tt_027C body part of the output rise: report {reported:.4f} fJ, hand "
+              f"{sum(on_body) * 1e15:.4f} fF x {swing:.4f} V x {CORNER.vdd:g} V = {hand:.4f} fJ, "
+              f"ratio {reported / hand:.3f}")
+    assert 0.8 <= reported / hand <= 1.25, (reported, hand)
+
+
+# ------------------------------------------------------------------------------
+# Stand-in for signoff's slowest tt_027C slew trial
+# ------------------------------------------------------------------------------
+
+# signoff's arc trial of inv_1's output rise at 512 ns and 7 fF reads 246.8
+# ns with its own reltol of 1e-3, and 224.7 ns from the same deck with 1e-5.
+# This run, with steps of at most 1 ns, stands in for it.
+def test_slowest_input_slew_equals_a_one_nanosecond_step_run(library, tmp_path, capsys):
+    s, l = len(library["slews"]) - 1, 0
+    slew, load, vdd = library["slews"][s], library["loads"][l], CORNER.vdd
+    stop = START + slew / 0.8 * 1e-9 + 2e-6
+    deck = bench("inv_1 slowest input", ramp(vdd, 0, slew), load, [
+        f"tran 1n {stop:g} 0 1n",
+        f"meas tran rise_delay trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1",
+        f"meas tran rise_slew trig v(y) val={0.1 * vdd:g} rise=1 targ v(y) val={0.9 * vdd:g} rise=1",
+    ])
+    fine = spice.run(deck, tmp_path / "fine", ["rise_delay", "rise_slew"])
+    pairs = {"cell_rise": (fine["rise_delay"] * 1e9, library["tables"]["cell_rise"][s][l]),
+             "rise_transition": (fine["rise_slew"] * 1e9, library["tables"]["rise_transition"][s][l])}
+    with capsys.disabled():
+        print(f"\ninv_1 tt_027C at {slew:g} ns and {load:g} fF, 1 ns steps (ns):")
+        for name, (ours, theirs) in pairs.items():
+            print(f"  {name:16s} fine run {ours:9.4f}   Liberty {theirs:9.4f}")
+    for name, (ours, theirs) in pairs.items():
+        assert near(ours, theirs, TOLERANCE["edge"]), (name, ours, theirs)

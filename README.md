@@ -16,7 +16,7 @@ The following cells are built. Every other cell of the plan is listed in `signof
 
 ## 2. Use
 
-Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv` and builds the library into `build/cells`. `make check` runs the unit tests and then `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
+Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, and characterises the extracted netlists into one Liberty file for each corner in `build/lib`. `make check` runs the unit tests and then `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
 
     make lib
     make check
@@ -25,16 +25,30 @@ The package is also used from the shell or from Python.
 
     safebody gen xor2 --drive 1 --out build/cells
     safebody gen tap --out build/cells
+    safebody char --corners tt_027C,ss_m40C
 
     from safebody import cells
     cells.xor2(drive=1).write("build/cells")
 
-`make views` copies the built LEF, CDL and Verilog views into `lef/`, `cdl/` and `verilog/`, where they are committed and compared with each rebuilt view.
+`make views` copies the built LEF, CDL, Verilog and Liberty views into `lef/`, `cdl/`, `verilog/` and `lib/`, where they are committed and compared with each rebuilt view.
 
-## 3. Sign-off
+## 3. Liberty
+
+`safebody char` runs one ngspice deck for each cell and corner, with one thread, in its own folder under `build/char`, over the cores that the process may run on. A run is kept under the hash of its deck and netlist and is repeated only when either changed. It prints one progress line for each cell and corner.
+
+The tables are NLDM, input slew by output load, with delay at 50% and slew from 10% to 90%. The input is a straight ramp, and every arc starts from the operating point of the vector before its edge, with the body settled. Each input edge is followed by a window of 8 ms, which covers VB's settling at ss_m40C and equals signoff's `step_ns`. The index values of each corner are these.
+
+| corner | input slew (ns) | output load (fF) |
+|---|---|---|
+| tt_027C | 2, 8, 32, 128, 512 | 7, 14, 28, 56, 112 |
+| ss_m40C | 160, 640, 2560, 10240, 40960 | 7, 14, 28, 56, 112 |
+
+Every input has its capacitance as charge over swing over the whole window, every input state its leakage, and every arc its internal energy, the edge part plus the body part of "safebody architecture", section 7. `lib/safebody_CORNER.body.csv` gives the body part on its own. The Verilog models' specify delays are those of the tt_027C tables at 8 ns and 14 fF.
+
+## 4. Sign-off
 
 The project needs the `signoff` command of the machine, which is the project's sign-off. It judges what the project has built and builds nothing. Only a last line of SIGNOFF PASS from `signoff run signoff/safebody.toml` is signed off. Every item that is not met yet stands in `signoff/pending` with its reason, and while that list holds a row no release is cut.
 
-## 4. Machine
+## 5. Machine
 
 The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and, for the tests, pytest, which `make lib` installs from PyPI.
