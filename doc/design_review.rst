@@ -95,7 +95,7 @@ These findings came up while the cells were built, and each is fixed at its caus
    * - P2
      - signoff's logic check, with its default of 6 ns a vector, failed inv_1 at both corners, since at 0.5 V the output needs microseconds. With ``step_ns`` set to 3000 and then 10000, ``signoff run signoff/safebody.toml --only logic`` failed inv_1 at ss_m40C with the first and passed with the second on 2026-12-19.
      - medium
-     - ``step_ns = 100000`` in the configuration's [library].
+     - ``step_ns = 100000`` in the configuration's [library], since raised to 8 ms by finding E2.
      - signoff's logic check on inv_1 at tt_027C and ss_m40C.
    * - P3
      - The keep-out check accepted a deep nwell taller than the cell can hold, 4.585 um against 4.58 um.
@@ -150,9 +150,9 @@ The characterisation of the five central cells found four more, entered with the
      - The characteriser's transients use gear integration with abstol and chgtol of 1e-16, trtol of 0.15 and reltol of 1e-4. The reltol came from inv_1's delay at tt_027C, 512 ns and 7 fF, which lay 3% off a run of 1 ns steps with ngspice's 1e-3 and 0.4% off with 1e-4. Against abstol 1.25e-16 and chgtol 1e-16, tolerances of 1e-17 and 1e-18 moved no delay or slew of xor2_1 at ss_m40C, 160 ns and 6 fF, by more than 0.05%.
      - signoff's arcs check passes every delay and slew of the five cells at both corners. ``tests/test_characterise.py`` compares one delay, one slew, one pin capacitance, one leakage state and one energy with simulations of its own.
    * - E2
-     - A window of 100 us after each edge, signoff's ``step_ns`` of finding P2, ends long before VB settles at ss_m40C. The slowest body, xnor2_1's with its output rising, needs 5.3 ms to come within 2% of its swing. With that window signoff's arcs check read 1.85 fJ for inv_1's rise plus fall energy at ss_m40C against 3.42 fJ over the whole settling.
+     - A window of 100 us after each edge, signoff's ``step_ns`` of finding P2, ends long before VB settles at ss_m40C. The slowest body, xnor2_1's with its output rising, needs 5.3 ms to come within 2% of its swing. With that window signoff's arcs check read 1.85 fJ for inv_1's rise plus fall energy at ss_m40C, 160 ns and 7 fF, against the table's 3.44 fJ over the whole settling.
      - medium
-     - ``step_ns = 8000000`` in the configuration's [library], and the characteriser's windows are as long. On 2 cores, signoff's logic and arcs checks took 17.2 s against 14.7 s with 100 us (section 5.8).
+     - ``step_ns = 8000000`` in the configuration's [library], and the characteriser's windows are as long. On 2 cores, signoff's logic and arcs checks took 20.7 s against 18.5 s with 100 us (section 5.8).
      - signoff's arcs check passes every energy at ss_m40C.
    * - E3
      - Liberty holds the edge part plus the body part of "safebody architecture", section 7. The body part counts every charge that the BBG moves into VB, but part of VB's capacitance lies to VDD and returns its charge to VDD, and the logic's junction leakage moves with VB while it settles. At tt_027C, 2 ns and 7 fF, inv_1's rise plus fall reads 3.10 fJ in Liberty against 1.81 fJ of net supply energy less the final state's leakage in signoff's arcs check, and xor2_1 and xnor2_1 read 8.73 and 8.68 fJ against 6.10 and 5.95 fJ. At ss_m40C every cell lies within the factor of 1.35 that the check allows.
@@ -483,7 +483,7 @@ The probe's two-stage history figures match the delay at the shortest interval. 
 5.7 CI time
 -----------
 
-``.ci/run`` on a fresh clone of the commit "Pick two-stage forms by the form bench; shared bench circuit; pending rows follow the built cells", with an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table on 2026-12-19. The form bench of section 5.6 is not part of CI; its test is.
+``.ci/run`` on a fresh clone of the commit "Characterise the central cells at tt_027C and ss_m40C: Liberty, specify delays, history bench and its derates", with an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 is not part of CI; its test is.
 
 .. list-table::
    :header-rows: 1
@@ -491,20 +491,24 @@ The probe's two-stage history figures match the delay at the shortest interval. 
    * - Step
      - Minutes
    * - install
-     - 0.32
+     - 0.35
    * - cells
+     - 0.07
+   * - extract
      - 0.05
+   * - char
+     - 1.67
    * - test
-     - 1.73
+     - 2.93
    * - signoff
-     - 0.70
+     - 1.38
    * - all
-     - 2.80
+     - 6.45
 
 5.8 Characterisation
 --------------------
 
-``make liberty`` characterises the five cells at both corners in one ngspice run for each cell and corner. Under ``taskset -c 0,1`` the runs took the minutes of the following table, 1.43 minutes in all, with every input edge followed by the 8 ms window of finding E2.
+``make liberty`` characterises the five cells at both corners in one ngspice run for each cell and corner. In the ``.ci/run`` of section 5.7, under ``taskset -c 0,1``, the runs took the minutes of the following table, and the step 1.67 minutes in all, with every input edge followed by the 8 ms window of finding E2.
 
 .. list-table::
    :header-rows: 1
@@ -515,26 +519,26 @@ The probe's two-stage history figures match the delay at the shortest interval. 
      - ss_m40C
    * - safebody__inv_1
      - 2
-     - 0.17
+     - 0.20
      - 0.18
    * - safebody__xor2_1
      - 8
-     - 0.47
-     - 0.46
+     - 0.55
+     - 0.62
    * - safebody__xnor2_1
      - 8
-     - 0.45
-     - 0.47
+     - 0.55
+     - 0.64
    * - safebody__gt1_1
      - 4
      - 0.25
-     - 0.25
+     - 0.24
    * - safebody__tap_1
      - 0
      - 0.00
      - 0.00
 
-With a window of 20 ms, the time for VB to come within 2% of its swing after an output rise at ss_m40C was at most 3.1 ms for inv_1, 4.0 ms for gt1_1, 5.2 ms for xor2_1 and 5.3 ms for xnor2_1. ``signoff run signoff/safebody.toml --only logic,arcs`` under ``taskset -c 0,1`` took 17.2 s with ``step_ns`` at 8 ms and 14.7 s at 100 us.
+With a window of 20 ms, the time for VB to come within 2% of its swing after an output rise at ss_m40C was at most 3.1 ms for inv_1, 4.0 ms for gt1_1, 5.2 ms for xor2_1 and 5.3 ms for xnor2_1. ``signoff run signoff/safebody.toml --only logic,arcs`` under ``taskset -c 0,1`` took 20.7 s with ``step_ns`` at 8 ms and 18.5 s at 100 us.
 
 The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, whose eight arcs the following table gives for three settings. The first is ngspice's defaults with a largest step of 40 us.
 
