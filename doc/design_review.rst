@@ -133,7 +133,7 @@ These findings came up while the cells were built, and each is fixed at its caus
      - The junction bench gives VB a starting guess with ``.nodeset``. The history bench measures its two shortest intervals, to the output's half-supply and full-swing times, from a first run of the rise.
      - ``tests/test_review_benches.py`` and the runs of sections 5.3 and 5.4.
 
-The characterisation of the five central cells found four more, entered with the prefix E.
+The characterisation of the five central cells found five more, entered with the prefix E.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +164,11 @@ The characterisation of the five central cells found four more, entered with the
      - low
      - None in the design, which the table describes. The item stands in ``signoff/pending`` as a 'tool:' row.
      - ``tests/test_characterise.py::test_slowest_input_slew_equals_a_one_nanosecond_step_run`` holds the table's delay and slew at that point within 2% of the 1 ns run.
+   * - E5
+     - The characteriser first took a BBG pull-up's id as its current into VB when VB was the drain and as the opposite when VB was the source. ngspice gives a pfet's id positive from its higher terminal whichever it calls the drain, so inv_1 with its pull-up's drain and source exchanged in the netlist read -2.41 fJ of body energy for the output rise instead of 2.41 fJ. Magic names VB the drain in every extracted cell today, so no table was wrong.
+     - low
+     - A pull-up's id counts as its current from VDD into VB in either naming.
+     - ``tests/test_library_views.py::test_pull_up_named_either_way_gives_the_same_body_part``.
 
 4. Cases of the second review
 =============================

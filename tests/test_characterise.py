@@ -264,7 +264,7 @@ def test_output_that_never_crosses_within_its_window_fails(run_inputs, tmp_path)
     states = characterise.read_states(run_inputs["figures"], INV, run_inputs["netlist"], f"{CELL} at {CORNER.name}")
     arc, (s, l) = characterise.runs_of(INV, GRID)[FALL_RUN]
     with pytest.raises(CharacteriseError, match="never crosses 0.25 V going fall") as error:
-        characterise.measure_run(columns, arc, GRID.slews[s], GRID.loads[l], CORNER.vdd, states, INV,
+        characterise.measure_run(columns, arc, GRID.loads[l], CORNER.vdd, states, INV,
                                  run_inputs["netlist"], label(FALL_RUN))
     names_cell_arc_and_corner(error)
 

@@ -208,3 +208,29 @@ def test_changed_grid_is_run_again(cached_run, monkeypatch):
 def test_unknown_corner_is_refused(capsys):
     assert cli.main(["char", "--corners", "nokit_027C"]) == 2
     assert "no corner nokit_027C" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# BBG pull-up current
+# ------------------------------------------------------------------------------
+
+def test_pull_up_named_either_way_gives_the_same_body_part(tmp_path, monkeypatch):
+    if not INV.is_file():
+        pytest.fail(f"{INV} is missing; make liberty builds it")
+    text = INV.read_text()
+    pullup = "X0 vb A VDD vb sky130_fd_pr__pfet_01v8_hvt"
+    assert pullup in text, f"{INV}: the BBG pull-up is no longer {pullup}"
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace(pullup, "X0 VDD A vb vb sky130_fd_pr__pfet_01v8_hvt"))
+
+    # a 20 us window covers VB's settling at tt_027C
+    monkeypatch.setattr(characterise, "STEP_NS", 20_000)
+    grid = characterise.Grid(slews=(8.0,), loads=(14.0,))
+    corner = spice.CORNERS["tt_027C"]
+    runs = {name: characterise.characterise_cell("safebody__inv_1", corner, grid, tmp_path / name, path)["runs"]
+            for name, path in (("drawn", INV), ("swapped", swapped))}
+    for drawn, other in zip(runs["drawn"], runs["swapped"]):
+        assert other["body_fj"] == pytest.approx(drawn["body_fj"], rel=0.01, abs=0.01)
+        assert other["edge_fj"] == pytest.approx(drawn["edge_fj"], rel=0.01, abs=0.01)
+    rise = [run for run in runs["drawn"] if run["arc"]["output_edge"] == "rise"][0]
+    assert rise["body_fj"] > 1.0

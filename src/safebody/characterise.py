@@ -160,7 +160,7 @@ class Netlist:
     path:     Path
     cell:     str
     ports:    tuple
-    pullups:  tuple     # (instance, model, sign): BBG devices from VDD into VB
+    pullups:  tuple     # (instance, model): BBG devices from VDD into VB
     body:     str | None
     text:     str
 
@@ -184,14 +184,17 @@ def read_netlist(path, cell):
             channel = {drain, source}
             if "pfet" in model and channel == {"VDD", bulk} and bulk not in ("VDD", "VSS"):
                 body = bulk
-                pullups.append((name.lower(), model.lower(), 1 if drain == bulk else -1))
+                pullups.append((name.lower(), model.lower()))
     if ports is None:
         raise CharacteriseError(f"{cell}: {path} holds no subcircuit {cell}")
     return Netlist(path, cell, ports, tuple(pullups), body, text)
 
 
+# ngspice gives a pfet's id positive for a channel current from its higher
+# terminal to its lower, whichever of them the netlist calls the drain, so a
+# pull-up's id is its current from VDD into VB.
 def device_current(pullup):
-    name, model, _ = pullup
+    name, model = pullup
     return f"@m.xdut.{name}.m{model}[id]"
 
 
@@ -381,7 +384,7 @@ class State:
     outputs:  dict
 
 
-def measure_run(columns, arc, slew_ns, load_ff, vdd, states, function, netlist, where):
+def measure_run(columns, arc, load_ff, vdd, states, function, netlist, where):
     """Delay, slew, input charge and the two energies of one transient."""
     times = columns["time"]
     pin = f"v({arc.pin.lower()})"
@@ -401,12 +404,10 @@ def measure_run(columns, arc, slew_ns, load_ff, vdd, states, function, netlist, 
     current = columns[f"i(vin_{arc.pin.lower()})"]
     charge = -integral(times, current, 0.0, times[-1])
 
-    # edge part
+    # edge part, less the logic's leakage along VB's path and the load's charge
     supply = [-i for i in columns["i(vdd)"]]
-    pullup = [0.0] * len(times)
-    for index, p in enumerate(netlist.pullups):
-        column = columns[device_current(p)]
-        pullup = [a + p[2] * b for a, b in zip(pullup, column)]
+    pullup = [sum(row) for row in zip(*(columns[device_current(p)] for p in netlist.pullups))] \
+        if netlist.pullups else [0.0] * len(times)
     initial = states[state_name(function, before)]
     leakage = leakage_path(columns, initial, final, netlist)
     logic = [s - p - k for s, p, k in zip(supply, pullup, leakage)]
@@ -416,7 +417,7 @@ def measure_run(columns, arc, slew_ns, load_ff, vdd, states, function, netlist, 
     load_charge = load_ff * 1e-15 * swing if arc.output_edge == "rise" else 0.0
     edge = vdd * (integral(times, logic, start, t_edge) - load_charge)
 
-    # body part
+    # body part, the BBG's charge into VB until VB arrives, less its static current
     body = 0.0
     settle = None
     if netlist.body:
@@ -443,15 +444,15 @@ LEAKAGE_FLOOR = 1e-18
 
 def leakage_path(columns, initial, final, netlist):
     """Logic leakage at each row, from the two states' operating points."""
-    low = max(initial.supply - initial.pullup, LEAKAGE_FLOOR)
-    high = max(final.supply - final.pullup, LEAKAGE_FLOOR)
+    before = max(initial.supply - initial.pullup, LEAKAGE_FLOOR)
+    after = max(final.supply - final.pullup, LEAKAGE_FLOOR)
     rows = len(columns["time"])
     if not netlist.body or initial.body == final.body:
-        return [high] * rows
+        return [after] * rows
     path = []
     for vb in columns[f"v(xdut.{netlist.body})"]:
         share = min(max((vb - initial.body) / (final.body - initial.body), 0.0), 1.0)
-        path.append(low * (high / low) ** share)
+        path.append(before * (after / before) ** share)
     return path
 
 
@@ -464,7 +465,7 @@ def read_states(figures, function, netlist, where):
         try:
             states[state] = State(
                 supply=-figures[f"op_{state}_supply"],
-                pullup=sum(p[2] * figures[f"op_{state}_pullup{i}"] for i, p in enumerate(netlist.pullups)),
+                pullup=sum(figures[f"op_{state}_pullup{i}"] for i in range(len(netlist.pullups))),
                 body=figures[f"op_{state}_body"] if netlist.body else None,
                 outputs={o: figures[f"op_{state}_{o.lower()}"] for o in function.outputs},
             )
@@ -547,7 +548,7 @@ def characterise_cell(cell, corner, grid, folder, netlist_path=None):
     for number, (arc, (s, l)) in enumerate(runs):
         label = f"{where}, arc {arc.label}, slew {grid.slews[s]:g} ns, load {grid.loads[l]:g} fF"
         columns = read_waveform(folder / f"run_{number:04d}.txt", saved, label)
-        result = measure_run(columns, arc, grid.slews[s], grid.loads[l], corner.vdd, states,
+        result = measure_run(columns, arc, grid.loads[l], corner.vdd, states,
                              function, netlist, label)
         measured.append({"arc": arc_record(arc), "slew": s, "load": l, **result})
     return {
@@ -612,7 +613,7 @@ def _grid_table(runs, grid, key):
     return table
 
 
-def timing_groups(function, result, grid):
+def timing_groups(result, grid):
     """Liberty timing groups of one cell: tables of the slowest allowed side state."""
     groups = {}
     for run in result["runs"]:
@@ -673,7 +674,7 @@ def cell_entry(cell, function, result, grid, vdd, area):
         "function":  dict(function.expression),
         "pins":      pin_capacitances(function, result, vdd),
         "leakage":   leakage_states(function, result, vdd),
-        "timing":    timing_groups(function, result, grid),
+        "timing":    timing_groups(result, grid),
     }
 
 
