@@ -213,10 +213,6 @@ def _pwl(pairs):
     return " ".join(f"{t:.{DIGITS}g} {v:.6g}" for t, v in pairs)
 
 
-def ramp_length(slew_ns):
-    return slew_ns / (characterise.SLEW_HIGH - characterise.SLEW_LOW) * 1e-9
-
-
 def held(level, vdd):
     """PWL corners of an input that stays at LEVEL."""
     return [(0.0, level * vdd), (1.0, level * vdd)]
@@ -285,7 +281,7 @@ def history_probes(cell, function):
 def settled_deck(cell, function, arcs, corner, files):
     """Each arc from the operating point of its first vector, GLBB and twin side by side."""
     slew, load = grid_point(corner)
-    ramp = ramp_length(slew)
+    ramp = characterise.ramp_seconds(slew)
     stop = EDGE + ramp + AFTER
     probes = settled_probes(cell, function)
     lines = [f".option {characterise.TRANSIENT}"] + cell_lines(cell, function, files, load, True) + control()
@@ -312,7 +308,7 @@ def history_deck(cell, function, arcs, full, corner, files):
     EDGE and forward again at the arc's full-level time plus the interval.
     """
     slew, load = grid_point(corner)
-    ramp = ramp_length(slew)
+    ramp = characterise.ramp_seconds(slew)
     probes = history_probes(cell, function)
     lines = [f".option {characterise.TRANSIENT}"] + cell_lines(cell, function, files, load, False) + control()
     runs = []
@@ -337,26 +333,11 @@ def history_deck(cell, function, arcs, full, corner, files):
 # ------------------------------------------------------------------------------
 
 def waveform(path, probes, run, vdd, where):
-    """Columns of one run's wrdata file, which must end at its stop with its inputs.
-
-    After a failed tran, ngspice's wrdata writes the previous run's plot, so
-    a file that ends elsewhere or starts and ends at other input levels is
-    not this run's.
-    """
+    """Columns of one run's wrdata file, which must end at its stop with its inputs."""
     try:
-        columns = characterise.read_waveform(path, probes, where)
+        return characterise.read_run(path, probes, where, run.stop, run.first, run.last, vdd)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
-    end = columns["time"][-1]
-    if not math.isclose(end, run.stop, rel_tol=1e-9):
-        raise BenchError(f"{where}: {Path(path).name} ends at {end:.6g} s, not at its stop {run.stop:.6g} s")
-    for pin in run.first:
-        values = columns[f"v({pin.lower()})"]
-        for level, value, moment in ((run.first[pin], values[0], "starts"), (run.last[pin], values[-1], "ends")):
-            if abs(value - level * vdd) > 1e-3:
-                raise BenchError(f"{where}: {Path(path).name} {moment} with {pin} at {value:.4g} V, "
-                                 f"not {level * vdd:g} V")
-    return columns
 
 
 def crossing(columns, probe, direction, after, vdd, where):
@@ -540,7 +521,7 @@ def read_settled(folder, cell, function, arcs, runs, corner, results):
         twin = f"v({TWIN_PORT.format(port=arc.output).lower()})"
         results[arc].settled = delay(columns, arc, output, EDGE, corner.vdd, where)
         results[arc].twin = delay(columns, arc, twin, EDGE, corner.vdd, where + ", twin")
-        moment, decider = full_level(columns, [output] + nets, corner.vdd, EDGE + ramp_length(slew), where)
+        moment, decider = full_level(columns, [output] + nets, corner.vdd, EDGE + characterise.ramp_seconds(slew), where)
         full[opposite(arc)] = moment
         results[opposite(arc)].full = moment - EDGE
         results[opposite(arc)].decider = decider

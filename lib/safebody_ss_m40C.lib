@@ -69,7 +69,7 @@ library (safebody_ss_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 7.05135;
+      capacitance : 7.05134;
       rise_capacitance : 7.05232;
       fall_capacitance : 7.05037;
       related_power_pin : VDD;
@@ -127,10 +127,10 @@ library (safebody_ss_m40C) {
         rise_power (energy_template) {
           values ( \
             "3.45541, 3.4494, 3.43711, 3.40877, 3.35269", \
-            "3.44463, 3.43865, 3.4253, 3.3971, 3.34215", \
+            "3.44464, 3.43865, 3.4253, 3.3971, 3.34216", \
             "3.40087, 3.40676, 3.39157, 3.36143, 3.30505", \
-            "3.25564, 3.27577, 3.29308, 3.27899, 3.22272", \
-            "3.05326, 3.05747, 3.06299, 3.06802, 3.05498" \
+            "3.25565, 3.27577, 3.29308, 3.27899, 3.22272", \
+            "3.05326, 3.05747, 3.06299, 3.06803, 3.05499" \
           );
         }
         fall_power (energy_template) {
@@ -176,7 +176,7 @@ library (safebody_ss_m40C) {
     pin (A) {
       direction : input;
       capacitance : 4.042;
-      rise_capacitance : 4.0204;
+      rise_capacitance : 4.02039;
       fall_capacitance : 4.06361;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -242,11 +242,11 @@ library (safebody_ss_m40C) {
         when : "!B";
         rise_power (energy_template) {
           values ( \
-            "7.22031, 7.27305, 7.33121, 7.38521, 7.4052", \
-            "7.18676, 7.2474, 7.30579, 7.35444, 7.37859", \
-            "7.16944, 7.22881, 7.28494, 7.34081, 7.3628", \
-            "7.17374, 7.23149, 7.29217, 7.3458, 7.37243", \
-            "7.17235, 7.2301, 7.28913, 7.34952, 7.38087" \
+            "7.22031, 7.27304, 7.33121, 7.38521, 7.4052", \
+            "7.18676, 7.24739, 7.30578, 7.35443, 7.37859", \
+            "7.16944, 7.2288, 7.28493, 7.3408, 7.3628", \
+            "7.17373, 7.23148, 7.29217, 7.3458, 7.37243", \
+            "7.17235, 7.23009, 7.28912, 7.34952, 7.38086" \
           );
         }
         fall_power (energy_template) {
@@ -306,11 +306,11 @@ library (safebody_ss_m40C) {
         when : "B";
         rise_power (energy_template) {
           values ( \
-            "8.5236, 8.57568, 8.63503, 8.69341, 8.72704", \
-            "8.47044, 8.52484, 8.58007, 8.63544, 8.67311", \
-            "8.39046, 8.44316, 8.49961, 8.5581, 8.5904", \
-            "8.35625, 8.41053, 8.46941, 8.52485, 8.56127", \
-            "8.40799, 8.47587, 8.54386, 8.60407, 8.64874" \
+            "8.52359, 8.57568, 8.63503, 8.69341, 8.72703", \
+            "8.47043, 8.52346, 8.58006, 8.63542, 8.6731", \
+            "8.39046, 8.44316, 8.4996, 8.55809, 8.59039", \
+            "8.35625, 8.41052, 8.46941, 8.52485, 8.56127", \
+            "8.40799, 8.47587, 8.54385, 8.60406, 8.64874" \
           );
         }
         fall_power (energy_template) {
@@ -370,11 +370,11 @@ library (safebody_ss_m40C) {
         when : "!A";
         rise_power (energy_template) {
           values ( \
-            "7.21727, 7.27423, 7.3287, 7.38593, 7.41767", \
-            "7.18086, 7.23353, 7.29046, 7.35207, 7.38061", \
-            "7.15496, 7.20677, 7.26585, 7.3182, 7.3529", \
-            "7.13381, 7.18765, 7.24742, 7.29816, 7.33353", \
-            "7.09305, 7.14794, 7.20194, 7.26133, 7.29022" \
+            "7.21727, 7.27422, 7.3287, 7.38592, 7.41767", \
+            "7.18086, 7.23353, 7.29046, 7.35206, 7.38061", \
+            "7.15496, 7.20676, 7.26583, 7.31819, 7.35289", \
+            "7.1338, 7.18764, 7.24742, 7.29816, 7.33352", \
+            "7.09305, 7.14793, 7.20193, 7.26132, 7.29022" \
           );
         }
         fall_power (energy_template) {
@@ -434,11 +434,11 @@ library (safebody_ss_m40C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "8.31196, 8.35989, 8.41191, 8.46031, 8.48349", \
-            "8.28157, 8.32941, 8.3828, 8.43077, 8.4537", \
-            "8.24266, 8.29285, 8.34281, 8.39079, 8.415", \
-            "8.23675, 8.28322, 8.33704, 8.38849, 8.40982", \
-            "8.32616, 8.38465, 8.44187, 8.49845, 8.52913" \
+            "8.3106, 8.35989, 8.4119, 8.46031, 8.48348", \
+            "8.28155, 8.32941, 8.3828, 8.43076, 8.45369", \
+            "8.24265, 8.29283, 8.34281, 8.39077, 8.41499", \
+            "8.23674, 8.28321, 8.33703, 8.38849, 8.40981", \
+            "8.32615, 8.38464, 8.44187, 8.49845, 8.52912" \
           );
         }
         fall_power (energy_template) {
@@ -550,11 +550,11 @@ library (safebody_ss_m40C) {
         when : "!B";
         rise_power (energy_template) {
           values ( \
-            "8.53964, 8.59295, 8.64987, 8.70076, 8.73008", \
-            "8.49285, 8.5473, 8.60608, 8.65787, 8.67959", \
-            "8.41646, 8.46945, 8.52757, 8.57758, 8.60443", \
-            "8.38304, 8.43835, 8.49421, 8.54989, 8.57058", \
-            "8.44071, 8.50698, 8.57075, 8.62704, 8.66398" \
+            "8.53963, 8.59294, 8.64986, 8.70076, 8.73007", \
+            "8.49287, 8.54732, 8.60611, 8.6579, 8.67962", \
+            "8.41645, 8.46944, 8.52755, 8.57757, 8.60442", \
+            "8.38303, 8.43835, 8.4942, 8.54989, 8.57056", \
+            "8.44068, 8.50695, 8.57071, 8.62699, 8.66394" \
           );
         }
         fall_power (energy_template) {
@@ -614,11 +614,11 @@ library (safebody_ss_m40C) {
         when : "B";
         rise_power (energy_template) {
           values ( \
-            "7.19725, 7.25164, 7.3115, 7.36985, 7.40399", \
-            "7.1674, 7.2237, 7.28637, 7.34303, 7.37432", \
-            "7.14732, 7.20605, 7.26957, 7.32718, 7.3578", \
-            "7.15421, 7.20723, 7.27038, 7.3317, 7.36671", \
-            "7.14664, 7.20654, 7.27297, 7.33665, 7.37506" \
+            "7.19725, 7.25163, 7.3115, 7.36985, 7.40399", \
+            "7.16743, 7.22373, 7.28639, 7.34305, 7.37434", \
+            "7.14732, 7.20604, 7.26956, 7.32717, 7.35779", \
+            "7.15421, 7.20723, 7.27038, 7.33169, 7.3667", \
+            "7.14661, 7.20651, 7.27292, 7.33662, 7.37502" \
           );
         }
         fall_power (energy_template) {
@@ -678,11 +678,11 @@ library (safebody_ss_m40C) {
         when : "!A";
         rise_power (energy_template) {
           values ( \
-            "8.58099, 8.63619, 8.69233, 8.74239, 8.76681", \
-            "8.53805, 8.59397, 8.65245, 8.7034, 8.72495", \
-            "8.48544, 8.53761, 8.59295, 8.64894, 8.67082", \
-            "8.44916, 8.50281, 8.55795, 8.6142, 8.63765", \
-            "8.52341, 8.58085, 8.64154, 8.70041, 8.73209" \
+            "8.58098, 8.63619, 8.69232, 8.74238, 8.7668", \
+            "8.53808, 8.594, 8.65248, 8.70342, 8.72497", \
+            "8.48543, 8.5376, 8.59294, 8.64893, 8.67082", \
+            "8.44915, 8.50281, 8.55794, 8.61419, 8.63764", \
+            "8.52336, 8.58082, 8.6415, 8.70038, 8.73206" \
           );
         }
         fall_power (energy_template) {
@@ -742,11 +742,11 @@ library (safebody_ss_m40C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "7.17054, 7.22235, 7.27814, 7.33368, 7.36273", \
-            "7.13385, 7.18694, 7.24439, 7.29793, 7.32782", \
-            "7.1078, 7.16275, 7.21843, 7.27579, 7.30475", \
-            "7.09216, 7.14244, 7.19954, 7.25414, 7.28513", \
-            "7.06369, 7.11544, 7.16877, 7.22387, 7.25488" \
+            "7.17054, 7.22234, 7.27814, 7.33367, 7.36273", \
+            "7.13387, 7.18697, 7.24442, 7.29796, 7.32784", \
+            "7.1078, 7.16274, 7.21843, 7.27578, 7.30474", \
+            "7.09215, 7.14244, 7.19953, 7.25414, 7.28513", \
+            "7.06366, 7.1154, 7.16874, 7.22384, 7.25485" \
           );
         }
         fall_power (energy_template) {
@@ -858,11 +858,11 @@ library (safebody_ss_m40C) {
         when : "!B";
         rise_power (energy_template) {
           values ( \
-            "5.26966, 5.31321, 5.36203, 5.40328, 5.41617", \
-            "5.25438, 5.29644, 5.34532, 5.38675, 5.40003", \
-            "5.24486, 5.28753, 5.33415, 5.37811, 5.3919", \
-            "5.23311, 5.27854, 5.32486, 5.36589, 5.38108", \
-            "5.19664, 5.23718, 5.28056, 5.32374, 5.33696" \
+            "5.26968, 5.31323, 5.36205, 5.4033, 5.41618", \
+            "5.25437, 5.29643, 5.34531, 5.38674, 5.40002", \
+            "5.24485, 5.28752, 5.33414, 5.3781, 5.39189", \
+            "5.23312, 5.27856, 5.32488, 5.36591, 5.38109", \
+            "5.19663, 5.23717, 5.28056, 5.32373, 5.33695" \
           );
         }
         fall_power (energy_template) {
@@ -922,11 +922,11 @@ library (safebody_ss_m40C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "6.33606, 6.38249, 6.43197, 6.47607, 6.49217", \
-            "6.30853, 6.35657, 6.40708, 6.44916, 6.46664", \
-            "6.28371, 6.33013, 6.38188, 6.4267, 6.44228", \
-            "6.28145, 6.32425, 6.3772, 6.41871, 6.43843", \
-            "6.32242, 6.37278, 6.42253, 6.47527, 6.49704" \
+            "6.33607, 6.3825, 6.43198, 6.47608, 6.49219", \
+            "6.30852, 6.35656, 6.40707, 6.44915, 6.46663", \
+            "6.28371, 6.33012, 6.38186, 6.42669, 6.44227", \
+            "6.28146, 6.32426, 6.37722, 6.41873, 6.43845", \
+            "6.32241, 6.37277, 6.42252, 6.47526, 6.49703" \
           );
         }
         fall_power (energy_template) {

@@ -247,6 +247,37 @@ def test_garbled_run_file_fails(run_inputs, tmp_path, kind):
     names_cell_arc_and_corner(error)
 
 
+def run_levels():
+    arc, (s, _) = characterise.runs_of(INV, GRID)[FALL_RUN]
+    before, after = arc.vectors()
+    return characterise.window_s(GRID.slews[s]), before, after
+
+
+def test_whole_run_is_read(run_inputs):
+    stop, before, after = run_levels()
+    columns = characterise.read_run(RUNS / f"run_{FALL_RUN:04d}.txt", run_inputs["names"], label(FALL_RUN),
+                                    stop, before, after, CORNER.vdd)
+    assert columns["time"][-1] == pytest.approx(stop, rel=1e-9)
+
+
+def test_run_that_ends_early_fails(run_inputs, tmp_path):
+    stop, before, after = run_levels()
+    path = damaged(tmp_path, lambda lines: lines[:-1])
+    with pytest.raises(CharacteriseError, match="not at its stop") as error:
+        characterise.read_run(path, run_inputs["names"], label(FALL_RUN), stop, before, after, CORNER.vdd)
+    names_cell_arc_and_corner(error)
+
+
+def test_previous_runs_plot_is_refused(run_inputs):
+    # a failed tran leaves wrdata to write the last plot: here the A fall's,
+    # read as if it were the A rise's
+    stop, before, after = run_levels()
+    with pytest.raises(CharacteriseError, match="starts with A at 0.5 V, not 0 V") as error:
+        characterise.read_run(RUNS / f"run_{FALL_RUN + 25:04d}.txt", run_inputs["names"], label(FALL_RUN),
+                              stop, before, after, CORNER.vdd)
+    names_cell_arc_and_corner(error)
+
+
 def test_missing_operating_point_figure_fails(run_inputs):
     # operating points are read once for the cell, before any arc, so the
     # message names the state's figure in place of an arc

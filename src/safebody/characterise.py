@@ -12,6 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from safebody import circuits, functions, spice
+from safebody.views.liberty import write_library
+from safebody.views.verilog import verilog_text
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -55,8 +57,10 @@ class Grid:
 
 # Loads run from one to sixteen inputs of inv_1, whose charge over swing is
 # 7.0 to 7.3 fF. Slews rise by four from the fastest output slew that a cell
-# gives at the smallest load to about the slowest at the largest (4.6 to 340
-# ns at tt_027C, 172 ns to 61 us at ss_m40C, in the first characterisation).
+# gives at the smallest load to about the slowest at the largest: 4.6 to 340
+# ns at tt_027C and 172 ns to 61 us at ss_m40C in the output slew tables of a
+# first characterisation, whose input slews ran from 1 to 256 ns and from
+# 40 ns to 10.24 us.
 GRIDS = {
     "tt_027C": Grid(slews=(2.0, 8.0, 32.0, 128.0, 512.0),
                     loads=(7.0, 14.0, 28.0, 56.0, 112.0)),
@@ -124,6 +128,13 @@ def arcs_of(function):
                 found.append(Arc(pin, "rise", side, output, rising))
                 found.append(Arc(pin, "fall", side, output, falling))
     return found
+
+
+def input_states(function):
+    """Every input vector of FUNCTION, in binary order of its inputs."""
+    count = len(function.inputs)
+    return [{name: (code >> (count - 1 - i)) & 1 for i, name in enumerate(function.inputs)}
+            for code in range(2 ** count)]
 
 
 def state_name(function, vector):
@@ -202,15 +213,19 @@ def device_current(pullup):
 # Deck
 # ------------------------------------------------------------------------------
 
+def ramp_seconds(slew_ns):
+    """Whole length of a straight ramp whose 10% to 90% time is SLEW_NS."""
+    return slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9
+
+
 def ramp(before, after, slew_ns, vdd):
     """Straight ramp of one input, as PWL pairs in seconds and volts."""
-    full = slew_ns / (SLEW_HIGH - SLEW_LOW)
     start = EDGE_NS * 1e-9
-    return [(0.0, before * vdd), (start, before * vdd), (start + full * 1e-9, after * vdd)]
+    return [(0.0, before * vdd), (start, before * vdd), (start + ramp_seconds(slew_ns), after * vdd)]
 
 
 def window_s(slew_ns):
-    return (EDGE_NS + slew_ns / (SLEW_HIGH - SLEW_LOW) + STEP_NS) * 1e-9
+    return EDGE_NS * 1e-9 + ramp_seconds(slew_ns) + STEP_NS * 1e-9
 
 
 def _pwl(pairs):
@@ -252,9 +267,7 @@ def deck(cell, function, netlist, corner, grid):
               "set wr_singlescale", "set wr_vecnames"]
 
     # operating point of each state
-    for code in range(2 ** len(function.inputs)):
-        vector = {name: (code >> (len(function.inputs) - 1 - i)) & 1
-                  for i, name in enumerate(function.inputs)}
+    for vector in input_states(function):
         state = state_name(function, vector)
         for pin in function.inputs:
             lines.append(f"alter vin_{pin.lower()} dc = {vector[pin] * vdd:g}")
@@ -279,7 +292,7 @@ def deck(cell, function, netlist, corner, grid):
                 pairs = [(0.0, before[pin] * vdd), (1.0, before[pin] * vdd)]
             lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
         lines.append(f"alter cl_{arc.output.lower()} = {grid.loads[l] * 1e-15:g}")
-        lines.append(f"tran {stop / POINTS:.6g} {stop:.6g}")
+        lines.append(f"tran {stop / POINTS:.15g} {stop:.15g}")
         lines.append(f"wrdata run_{number:04d}.txt " + " ".join(saved))
         lines.append(f'echo "done_{number:04d} = 1"')
     lines += ["quit", ".endc", ".end"]
@@ -317,6 +330,26 @@ def read_waveform(path, names, where):
             columns[name].append(value)
     if len(columns["time"]) < 2:
         raise CharacteriseError(f"{where}: {path.name} has fewer than two rows")
+    return columns
+
+
+def read_run(path, names, where, stop, first, last, vdd):
+    """A transient's columns, which must end at STOP with its inputs' levels.
+
+    After a failed tran, ngspice's wrdata writes the previous run's plot
+    again, so a file that ends elsewhere, or whose inputs FIRST and LAST (pin
+    to 0 or 1) start or end at other levels, is not this run's.
+    """
+    columns = read_waveform(path, names, where)
+    end = columns["time"][-1]
+    if not math.isclose(end, stop, rel_tol=1e-9):
+        raise CharacteriseError(f"{where}: {Path(path).name} ends at {end:.6g} s, not at its stop {stop:.6g} s")
+    for pin in first:
+        values = columns[f"v({pin.lower()})"]
+        for level, value, moment in ((first[pin], values[0], "starts"), (last[pin], values[-1], "ends")):
+            if abs(value - level * vdd) > 1e-3:
+                raise CharacteriseError(f"{where}: {Path(path).name} {moment} with {pin} at {value:.4g} V, "
+                                        f"not {level * vdd:g} V")
     return columns
 
 
@@ -458,9 +491,7 @@ def leakage_path(columns, initial, final, netlist):
 
 def read_states(figures, function, netlist, where):
     states = {}
-    for code in range(2 ** len(function.inputs)):
-        vector = {name: (code >> (len(function.inputs) - 1 - i)) & 1
-                  for i, name in enumerate(function.inputs)}
+    for vector in input_states(function):
         state = state_name(function, vector)
         try:
             states[state] = State(
@@ -476,9 +507,7 @@ def read_states(figures, function, netlist, where):
 
 def expected_figures(function, netlist, runs):
     names = []
-    for code in range(2 ** len(function.inputs)):
-        vector = {name: (code >> (len(function.inputs) - 1 - i)) & 1
-                  for i, name in enumerate(function.inputs)}
+    for vector in input_states(function):
         state = state_name(function, vector)
         names.append(f"op_{state}_supply")
         names += [f"op_{state}_pullup{i}" for i in range(len(netlist.pullups))]
@@ -547,7 +576,9 @@ def characterise_cell(cell, corner, grid, folder, netlist_path=None):
     measured = []
     for number, (arc, (s, l)) in enumerate(runs):
         label = f"{where}, arc {arc.label}, slew {grid.slews[s]:g} ns, load {grid.loads[l]:g} fF"
-        columns = read_waveform(folder / f"run_{number:04d}.txt", saved, label)
+        before, after = arc.vectors()
+        columns = read_run(folder / f"run_{number:04d}.txt", saved, label, window_s(grid.slews[s]),
+                           before, after, corner.vdd)
         result = measure_run(columns, arc, grid.loads[l], corner.vdd, states,
                              function, netlist, label)
         measured.append({"arc": arc_record(arc), "slew": s, "load": l, **result})
@@ -719,8 +750,6 @@ def specify_delays(entry):
 
 def write_views(cells, corners, results, cells_folder, lib_folder, typical="tt_027C"):
     """Liberty and body report of each corner, and Verilog from the typical one."""
-    from safebody.views.liberty import write_library
-    from safebody.views.verilog import verilog_text
     lib_folder = Path(lib_folder)
     lib_folder.mkdir(parents=True, exist_ok=True)
     written = []

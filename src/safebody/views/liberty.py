@@ -152,7 +152,8 @@ def write_library(path, name, corner, grid, cells):
 GROUP = re.compile(r"(\w+)\s*\(([^)]*)\)\s*\{")
 
 
-def _tokens(text):
+def _plain(text):
+    """TEXT without comments and line continuations."""
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
     return text
 
@@ -166,7 +167,7 @@ def read_tables(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"Liberty file {path} is missing")
-    text = _tokens(path.read_text())
+    text = _plain(path.read_text())
     if not re.search(r"^\s*library\s*\(", text, re.M):
         raise ValueError(f"{path} holds no library group")
     found = {}
