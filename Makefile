@@ -10,12 +10,18 @@ CELLS_DIR   := build/cells
 LIB_DIR     := build/lib
 CORNERS     := tt_027C,ss_m40C
 CELL_NAMES  := safebody__inv_1 safebody__xor2_1 safebody__xnor2_1 safebody__gt1_1 safebody__tap_1
+BLOCK_DIR   := build/block
+BLOCK_TOP   := safebody_comparator16
+KIT         := $(PDK_ROOT)/$(PDK)
+TECH_LEF    := $(KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+RC_RULES    := $(KIT)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre
 
 # The tree's own source is imported, never an installed copy, so that a
 # fault planted in a copy of the project builds from that copy.
-SAFEBODY    := PYTHONPATH=src $(PYTHON) -m safebody.cli
+RUN_PYTHON  := PYTHONPATH=src $(PYTHON)
+SAFEBODY    := $(RUN_PYTHON) -m safebody.cli
 
-.PHONY: lib cells extracted liberty history views test signoff check clean
+.PHONY: lib cells extracted liberty history views netlist block timing path test signoff check clean
 
 # ------------------------------------------------------------------------------
 # Library
@@ -56,16 +62,44 @@ views: lib
 	cp $(LIB_DIR)/*.lib $(LIB_DIR)/*.body.csv lib/
 
 # ------------------------------------------------------------------------------
+# Comparator block
+# ------------------------------------------------------------------------------
+
+# Structural Verilog, its proof against the function and its vectors
+netlist: cells
+	$(TIMED) netlist sh -c '$(RUN_PYTHON) block/comparator.py --out $(BLOCK_DIR) && \
+	    $(RUN_PYTHON) block/prove.py --netlist $(BLOCK_DIR)/comparator.v --cells $(CELLS_DIR) && \
+	    $(RUN_PYTHON) block/simulate.py --netlist $(BLOCK_DIR)/comparator.v --cells $(CELLS_DIR)'
+
+# Placement and routing in OpenROAD, then the GDS with the cells' layouts
+block: netlist
+	$(TIMED) route env BLOCK_NETLIST=$(BLOCK_DIR)/comparator.v BLOCK_CELLS=$(CELLS_DIR) \
+	    BLOCK_OUT=$(BLOCK_DIR) BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_RC_RULES=$(RC_RULES) \
+	    openroad -exit -no_init block/flow.tcl
+	$(TIMED) stream klayout -b -r block/stream.py -rd def=$(BLOCK_DIR)/$(BLOCK_TOP).def \
+	    -rd lefs="$(TECH_LEF) $(CELLS_DIR)/safebody_site.lef $(wildcard $(CELLS_DIR)/safebody__*.lef)" \
+	    -rd layouts="$(wildcard $(CELLS_DIR)/safebody__*.gds)" -rd map=block/sky130.map \
+	    -rd top=$(BLOCK_TOP) -rd out=$(BLOCK_DIR)/$(BLOCK_TOP).gds
+
+# Worst paths at each corner, without and with the history derates
+timing: block history
+	$(TIMED) timing $(RUN_PYTHON) block/timing.py --corners $(CORNERS)
+
+# The critical path's cells in ngspice against both figures at ss_m40C
+path: timing
+	$(TIMED) path $(RUN_PYTHON) benches/path.py --corner ss_m40C
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 test: lib
 	$(TIMED) test env PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider
 
-signoff: lib
+signoff: lib block
 	$(TIMED) signoff signoff run signoff/safebody.toml
 
-check: test signoff
+check: test path signoff
 
 clean:
 	rm -rf build

@@ -215,3 +215,53 @@ def read_tables(path):
     if stack:
         raise ValueError(f"{path}: unbalanced braces")
     return found
+
+
+def read_pin_capacitances(path):
+    """Input pins' rise and fall capacitances of a Liberty file written here.
+
+    Returns {(cell, pin): {"rise": fF, "fall": fF}}; a pin with either value
+    missing or not a number is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"Liberty file {path} is missing")
+    text = _plain(path.read_text())
+    if not re.search(r"^\s*library\s*\(", text, re.M):
+        raise ValueError(f"{path} holds no library group")
+    found = {}
+    cell = pin = None
+    values = {}
+    stack = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        opened = GROUP.match(stripped)
+        if opened:
+            kind, argument = opened.group(1), opened.group(2).strip()
+            stack.append(kind)
+            if kind == "cell":
+                cell = argument
+            elif kind == "pin" and stack[-2:-1] == ["cell"]:
+                pin, values = argument, {}
+            continue
+        if stripped.startswith("}"):
+            if not stack:
+                raise ValueError(f"{path}: unbalanced braces")
+            if stack.pop() == "pin" and values.get("direction") == "input":
+                for edge in ("rise", "fall"):
+                    try:
+                        values[edge] = float(values[f"{edge}_capacitance"])
+                    except KeyError:
+                        raise ValueError(f"{path}: {cell} pin {pin} has no {edge}_capacitance") from None
+                    except ValueError:
+                        raise ValueError(f"{path}: {cell} pin {pin} has a {edge}_capacitance "
+                                         f"that is not a number") from None
+                found[(cell, pin)] = {"rise": values["rise"], "fall": values["fall"]}
+            continue
+        if stack[-1:] == ["pin"]:
+            attribute = re.match(r'(\w+)\s*:\s*"?([^";]*)"?\s*;', stripped)
+            if attribute:
+                values[attribute.group(1)] = attribute.group(2).strip()
+    if stack:
+        raise ValueError(f"{path}: unbalanced braces")
+    return found
