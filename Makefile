@@ -83,11 +83,11 @@ block: netlist
 
 # Worst paths at each corner, without and with the history derates
 timing: block history
-	$(TIMED) timing $(RUN_PYTHON) block/timing.py --corners $(CORNERS)
+	$(TIMED) timing env $(RUN_PYTHON) block/timing.py --corners $(CORNERS)
 
 # The critical path's cells in ngspice against both figures at ss_m40C
 path: timing
-	$(TIMED) path $(RUN_PYTHON) benches/path.py --corner ss_m40C
+	$(TIMED) path env $(RUN_PYTHON) benches/path.py --corner ss_m40C
 
 # ------------------------------------------------------------------------------
 # Checks

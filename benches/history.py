@@ -429,16 +429,18 @@ def static_ratio(results):
 
 
 def derates(results):
-    """Late derate of each cell and output edge, never below 1.
+    """Late derate of each cell and input edge, never below 1.
 
-    It is the greatest, over the cell's arcs with that output edge, of the
-    worst-history delay over the Liberty delay of the same arc.
+    It is the greatest, over the cell's arcs whose input makes that edge, of
+    the worst-history delay over the Liberty delay of the same arc. OpenSTA
+    applies a -rise or -fall cell-delay derate by the arc's input edge, not
+    its output edge, so an inverting arc's output fall is derated as a rise.
     """
     found = {}
     for result in results:
         if result.liberty <= 0:
             raise BenchError(f"{result.cell} arc {result.arc.label}: the Liberty delay is {result.liberty}")
-        key = (result.cell, result.arc.output_edge)
+        key = (result.cell, result.arc.edge)
         found[key] = max(found.get(key, 1.0), result.worst / result.liberty)
     return found
 

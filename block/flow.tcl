@@ -108,7 +108,7 @@ add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
 add_pdn_stripe -grid core -layer met4 -width $strap_width \
     -pitch  [expr {2 * $tap_pitch * $site_width}] \
     -spacing [expr {$tap_pitch * $site_width - $strap_width}] \
-    -offset [expr {$tap_pitch * $site_width + $tap_width / 2 - $strap_width / 2}] \
+    -offset [expr {$tap_pitch * $site_width + $tap_width / 2}] \
     -extend_to_core_ring
 add_pdn_connect -grid core -layers {met1 met4}
 pdngen

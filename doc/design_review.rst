@@ -36,7 +36,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - VB settles in microseconds to seconds while a gate switches in nanoseconds to microseconds, so Liberty from a settled body is optimistic after a recent edge.
      - high
      - Liberty keeps the settled start. A history bench measures every arc after the opposite edge, and its worst ratio becomes the late derate.
-     - Not built yet: the history bench, the derate and the block's back-to-back bench. Section 4, case C1, adds a rule for the bench.
+     - ``benches/history.py``, the [[bench]] history of the configuration, and the derates that ``make history`` writes for the block's OpenSTA runs (section 5.9). ``benches/path.py`` drives the block's worst derated path back to back at ss_m40C and holds it to the derated figure (section 5.10). Section 4, case C1, adds a rule for the bench.
    * - R3
      - A junction bound of 1.0 nA at 125 C lies below the physical floor of two series junctions across VDD.
      - high
@@ -56,7 +56,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - OpenROAD put SYMMETRY X Y double-height cells on flipped rows, and staggered taps left no room for a GLBB cell.
      - high
      - GLBB macros are SYMMETRY Y. The block places tap columns aligned across each row pair 60 sites apart, and the generator refuses a GLBB cell wider than the 58 sites (26.68 um) that a 2-site tap leaves between them.
-     - ``tests/test_views.py`` requires SYMMETRY Y and no X in a GLBB LEF. ``tests/test_placer.py`` plans a 58-site cell, refuses a 59-site one, and requires a cell that does not route within 58 sites to be refused with the cell and the channel named. The block, its tap columns and ``signoff run --early`` are not built yet.
+     - ``tests/test_views.py`` requires SYMMETRY Y and no X in a GLBB LEF. ``tests/test_placer.py`` plans a 58-site cell, refuses a 59-site one, and requires a cell that does not route within 58 sites to be refused with the cell and the channel named. ``block/flow.tcl`` places the tap columns as FIRM instances, and after detailed placement ``block/rows.tcl`` requires every double-height instance to be R0 or MY on an R0 row and every cell centre to lie within 15 um of a tap in each row it covers. ``tests/test_block_rows.py`` holds both checks to placements that break them. signoff's routed check passes on the block. ``signoff run --early`` does not run on this configuration (finding B3).
    * - R7
      - The CI budget did not close on 2 cores.
      - medium
@@ -169,6 +169,38 @@ The characterisation of the five central cells found five more, entered with the
      - low
      - A pull-up's id counts as its current from VDD into VB in either naming.
      - ``tests/test_library_views.py::test_pull_up_named_either_way_gives_the_same_body_part``.
+
+The comparator block found four more, entered with the prefix B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The narrowest GLBB cell, inv_1, is 30 sites wide, so no two cells fit in the 58 sites between tap columns. Each segment of a row pair holds one cell, and the block's 101 cells take 101 of its 140 segments at a utilisation of 48% (section 5.10).
+     - medium
+     - None within the plan, whose tap pitch and cell widths are kept. The block's area is therefore set by its cell count and not by its cell area.
+     - The block's figures in section 5.10.
+   * - B2
+     - Yosys's read_slang left each cell model out of the design when the models and the netlist were read in one call, since the models lie between ```celldefine`` and ```endcelldefine``. The proof then stopped at a cell without a model.
+     - medium
+     - ``block/prove.py`` reads each model in a call of its own, then the reference and the netlist, and requires that no library cell is left after flattening.
+     - ``tests/test_block_netlist.py``, which proves the generated netlist and fails the proof on copies with one gt1's inputs exchanged.
+   * - B3
+     - ``signoff run signoff/safebody.toml --early build/block/safebody_comparator16.odb`` ends with "SIGNOFF ERROR: --early takes a block's .odb, .def or synthesised .v file", and the same with the DEF, so signoff's early tap rule does not judge the block of a cell library's configuration.
+     - low
+     - ``check_tap_distance`` in ``block/rows.tcl`` requires every cell centre to lie within 15 um of a tap in each row it covers, and ``make block`` fails without it. The item stands in ``signoff/pending`` as a 'tool:' row.
+     - ``tests/test_block_rows.py``, with a cell 14.72 um and one 15.18 um from its tap, and one with a tap in one of its two rows.
+   * - B4
+     - OpenSTA prints "Warning 469: derating factor greater than 2.0" for each of inv_1's history derates, 5.23 to 16.51.
+     - low
+     - ``block/timing.py`` lets that warning pass for lines of the derate files and fails on every other warning or error.
+     - ``tests/test_block_timing.py``.
 
 4. Cases of the second review
 =============================

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -165,3 +166,36 @@ def test_pin_without_capacitance_fails(tmp_path):
     path.write_text(LIBERTY.read_text().replace("rise_capacitance : 2.41829;", "", 1))
     with pytest.raises(ValueError, match="safebody__gt1_1 pin B has no rise_capacitance"):
         read_pin_capacitances(path)
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA's derate convention
+# ------------------------------------------------------------------------------
+
+def test_opensta_derates_by_the_input_edge(tmp_path):
+    """benches/history.py keys each derate by the arc's input edge, which is
+    how OpenSTA applies it; an inverter's output fall takes the rise value."""
+    (tmp_path / "one.v").write_text(
+        "module one (input a, output y);\n"
+        "  safebody__inv_1 inverter (.A(a), .Y(y));\n"
+        "endmodule\n")
+    reports = {}
+    lines = [f"read_liberty {ROOT / 'lib' / 'safebody_tt_027C.lib'}",
+             "read_verilog one.v", "link_design one",
+             "set_input_transition 8 [all_inputs]", "set_load 14 [all_outputs]"]
+    for mode in ("plain", "derated"):
+        if mode == "derated":
+            lines += ["set_timing_derate -late -cell_delay -rise 3.0 [get_lib_cells */safebody__inv_1]",
+                      "set_timing_derate -late -cell_delay -fall 1.0 [get_lib_cells */safebody__inv_1]"]
+        for edge in ("rise", "fall"):
+            reports[mode, edge] = tmp_path / f"{mode}.{edge}.rpt"
+            lines.append(f"report_checks -path_delay max -{edge}_to [get_ports y] -unconstrained "
+                         f"-format full -digits 3 > {reports[mode, edge].name}")
+    (tmp_path / "derate.tcl").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", "derate.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    arrival = {key: timing.read_points(path)[3] for key, path in reports.items()}
+    assert arrival["derated", "fall"] == pytest.approx(3.0 * arrival["plain", "fall"], rel=1e-3)
+    assert arrival["derated", "rise"] == pytest.approx(arrival["plain", "rise"], rel=1e-3)

@@ -28,6 +28,7 @@ history = load("history")
 FALL       = Arc("A", "rise", (), "Y", "fall")
 RISE       = Arc("A", "fall", (), "Y", "rise")
 XOR_FALL   = Arc("A", "rise", (("B", 1),), "Y", "fall")
+XOR_RISE   = Arc("A", "rise", (("B", 0),), "Y", "rise")
 
 
 def result(cell, arc, liberty, twin, *delays):
@@ -62,17 +63,26 @@ def test_derate_is_the_greatest_of_each_cell_and_edge_in_either_order():
     other = result("safebody__inv_1", FALL, 10, 100, 70)               # 7.0
     for order in ([first, second, rise, other], [other, rise, second, first]):
         found = history.derates(order)
-        assert found == {("safebody__xor2_1", "fall"): pytest.approx(3.0),
-                         ("safebody__xor2_1", "rise"): pytest.approx(2.0),
-                         ("safebody__inv_1", "fall"): pytest.approx(7.0)}
+        assert found == {("safebody__xor2_1", "rise"): pytest.approx(3.0),
+                         ("safebody__xor2_1", "fall"): pytest.approx(2.0),
+                         ("safebody__inv_1", "rise"): pytest.approx(7.0)}
+
+
+def test_derate_is_keyed_by_the_input_edge_over_both_senses():
+    """OpenSTA derates every arc of one input edge alike, so an input rise
+    that makes the output fall and one that makes it rise share a value."""
+    falling = result("safebody__xor2_1", XOR_FALL, 10, 100, 20)        # 2.0
+    rising = result("safebody__xor2_1", XOR_RISE, 10, 100, 35)         # 3.5
+    for order in ([falling, rising], [rising, falling]):
+        assert history.derates(order) == {("safebody__xor2_1", "rise"): pytest.approx(3.5)}
 
 
 def test_derate_is_never_below_one():
     faster = result("safebody__gt1_1", FALL, 100, 200, 90, 99)         # 0.99
     just_over = result("safebody__gt1_1", RISE, 100, 200, 100.01)      # 1.0001
     found = history.derates([faster, just_over])
-    assert found[("safebody__gt1_1", "fall")] == 1.0
-    assert found[("safebody__gt1_1", "rise")] == pytest.approx(1.0001)
+    assert found[("safebody__gt1_1", "rise")] == 1.0
+    assert found[("safebody__gt1_1", "fall")] == pytest.approx(1.0001)
     assert history.rounded_up(1.00001) == pytest.approx(1.0001)
 
 

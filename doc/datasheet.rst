@@ -1,0 +1,153 @@
+.. ============================================================================
+.. datasheet.rst    Datasheet of the safebody library
+.. ============================================================================
+
+==================
+safebody datasheet
+==================
+
+1. Comparator block
+===================
+
+1.1 Design
+----------
+
+safebody_comparator16 is a 16-bit unsigned comparator built of the library's cells alone. EQ is high when A equals B, and GT is high when A is greater than B. ``block/comparator.py`` writes its structural Verilog, and ``block/flow.tcl`` places and routes it in OpenROAD. The block is the routed block of signoff's routed check, and every cell of the library appears in it.
+
+The block has the following ports. Power and ground reach it on met4 straps, which are its VDD and VSS pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - a
+     - input
+     - 16
+     - first operand, unsigned
+   * - b
+     - input
+     - 16
+     - second operand, unsigned
+   * - eq
+     - output
+     - 1
+     - high when a equals b
+   * - gt
+     - output
+     - 1
+     - high when a is greater than b
+   * - VDD, VSS
+     - inout
+     - 1
+     - supply and ground on met4
+
+Each bit forms its greater signal with gt1 and the complement of it with inv. An odd bit forms its equality with xnor2, and an even bit its inequality with xor2. A balanced tree of four levels then joins each high group to its low group. gt1 is positive in A and negative in B, so an AND or OR of two signals of one sense needs an inverter, and the tree carries the greater signal as its complement to need none. A node forms the high group's equality AND the low group's greater signal, the complement of greater from that and the high group's complement, and the equality of both groups. A node that is the low child of the next level passes its equality through an inverter. The root's complement of greater passes through an inverter to gt.
+
+The following table gives each role, as ``block/comparator.py`` writes it to ``build/block/roles.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Cell
+     - Instances
+     - Function
+   * - bit_equal
+     - safebody__xnor2_1
+     - 8
+     - a and b agree at an odd bit
+   * - bit_unequal
+     - safebody__xor2_1
+     - 8
+     - a and b differ at an even bit
+   * - bit_greater
+     - safebody__gt1_1
+     - 16
+     - a is 1 and b is 0 at a bit
+   * - bit_not_greater
+     - safebody__inv_1
+     - 16
+     - complement of bit_greater
+   * - and
+     - safebody__gt1_1
+     - 30
+     - high group equal and low group greater, or both groups equal
+   * - or
+     - safebody__gt1_1
+     - 15
+     - complement of the high group's greater signal OR the and above
+   * - not_equal
+     - safebody__inv_1
+     - 7
+     - complement of a low child's equality
+   * - gt_output
+     - safebody__inv_1
+     - 1
+     - gt from the root's complement of greater
+   * - tap
+     - safebody__tap_1
+     - 308
+     - substrate and rail nwell ties, placed by the flow
+
+1.2 Floorplan and routing
+-------------------------
+
+The core holds 28 rows of the safebody site, 14 pairs of an R0 row with VSS at the bottom under an MX row. Every logic cell is two rows high and stands on an R0 row in R0 or MY. Tap columns stand 60 sites (27.6 um) apart across every row, 11 columns of one tap_1 a row, so that each cell's centre lies within 15 um of a tap. Each 58-site segment between columns holds one cell, since the narrowest cell, inv_1, is 30 sites wide. Every row's rails are met1 follow-pins, and met4 straps over alternate tap columns join them. OpenROAD's global and detailed placement place the logic cells, and its global and detailed routers route the signals on li1 to met3.
+
+The following figures are those of the run of section 1.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die
+     - 287.96 by 163.20 um
+   * - core
+     - 276.92 by 152.32 um
+   * - logic cells
+     - 101
+   * - taps
+     - 308
+   * - cell area over core area
+     - 48%
+   * - routed wire
+     - 8,778 um
+   * - vias
+     - 611
+   * - violations after detailed routing
+     - 0
+
+1.3 Timing
+----------
+
+OpenSTA times the routed block with its extracted parasitics and each corner's Liberty. Every input has the slew of the Liberty grid's second point, 8 ns at tt_027C and 640 ns at ss_m40C, and every output drives 14 fF. The derated figures apply each cell's late derate from the history bench, for each output edge, with ``set_timing_derate -late -cell_delay``. The following table gives the worst path from a and b to eq and gt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst path without derate
+     - Delay without derate (ns)
+     - Worst path with derate
+     - Delay with derate (ns)
+   * - tt_027C
+     - b[1] fall to gt, 10 cells
+     - 1,753
+     - b[1] fall to eq, 8 cells
+     - 2,548
+   * - ss_m40C
+     - b[1] fall to gt, 10 cells
+     - 167,956
+     - b[1] fall to eq, 8 cells
+     - 286,590
+
+Without derate the longest path runs through bit 1's xnor2 and the greater chain of every level to gt. With the derates the equality chain to eq is slower, because it passes two not_equal inverters, and inv_1 carries derates of 5.2 to 16.5.
+
+1.4 Verification
+----------------
+
+The figures of this section come from ``make check`` in one run.

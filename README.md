@@ -16,7 +16,7 @@ The following cells are built. Every other cell of the plan is listed in `signof
 
 ## 2. Use
 
-Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, and characterises the extracted netlists into one Liberty file for each corner in `build/lib`. `make check` runs the unit tests and then `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
+Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, and characterises the extracted netlists into one Liberty file for each corner in `build/lib`. `make check` runs the unit tests, builds, routes and times the comparator block, and then runs `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
 
     make lib
     make check
@@ -49,6 +49,16 @@ Every input has its capacitance as charge over swing over the whole window, ever
 
 The project needs the `signoff` command of the machine, which is the project's sign-off. It judges what the project has built and builds nothing. Only a last line of SIGNOFF PASS from `signoff run signoff/safebody.toml` is signed off. Every item that is not met yet stands in `signoff/pending` with its reason, and while that list holds a row no release is cut.
 
-## 5. Machine
+## 5. Comparator block
 
-The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and, for the tests, pytest, which `make lib` installs from PyPI.
+The routed block is `safebody_comparator16`, a 16-bit unsigned comparator built of the library's cells, and `doc/datasheet.rst`, section 1, describes it. `make block` writes its structural Verilog with `block/comparator.py`, proves it equal to `assign eq = a == b; assign gt = a > b;` with Yosys, simulates it on a fixed list of vectors in Icarus Verilog, and places and routes it in OpenROAD with `block/flow.tcl`. KLayout then streams the GDS with the cells' own layouts into `build/block`, where signoff's routed check reads it.
+
+    make block
+    make timing
+    make path
+
+`make timing` runs OpenSTA on the routed block at both corners, without and with each cell's late derate from the history bench, and writes the worst paths into `build/block/timing`. `make path` simulates the worst paths' cells at ss_m40C from their extracted netlists in ngspice. `make check` runs all three before `signoff run`.
+
+## 6. Machine
+
+The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and, for the tests, pytest, which `make lib` installs from PyPI.
