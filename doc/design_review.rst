@@ -170,7 +170,7 @@ The characterisation of the five central cells found five more, entered with the
      - A pull-up's id counts as its current from VDD into VB in either naming.
      - ``tests/test_library_views.py::test_pull_up_named_either_way_gives_the_same_body_part``.
 
-The comparator block found four more, entered with the prefix B.
+The comparator block found five more, entered with the prefix B.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,11 @@ The comparator block found four more, entered with the prefix B.
      - low
      - ``block/timing.py`` lets that warning pass for lines of the derate files and fails on every other warning or error.
      - ``tests/test_block_timing.py``.
+   * - B5
+     - The history bench first keyed each derate by the arc's output edge, and OpenSTA applies a -rise or -fall cell-delay derate by the arc's input edge. In the first timing of the block at ss_m40C, inv_1's output rise took the fall derate of 16.51 instead of 10.73, and gt1_1's B rise to Y fall, whose worst history is 1.374 times its settled delay, was derated by 1.0001.
+     - high
+     - ``derates`` in ``benches/history.py`` takes, for each cell and input edge, the greatest ratio over the arcs whose input makes that edge, so arcs of both senses from one input edge share the greater value.
+     - ``tests/test_block_timing.py::test_opensta_derates_by_the_input_edge`` runs OpenSTA on one inv_1 and requires its output fall to take the rise derate. ``tests/test_history.py`` requires the keying, with two arcs of opposite senses from one input edge.
 
 4. Cases of the second review
 =============================

@@ -11,7 +11,7 @@ import pytest
 
 ROOT  = Path(__file__).resolve().parents[1]
 RUN   = ROOT / ".ci" / "run"
-TOOLS = ("python3", "ngspice", "iverilog", "magic", "netgen", "klayout", "signoff")
+TOOLS = ("python3", "ngspice", "iverilog", "yosys", "openroad", "sta", "magic", "netgen", "klayout", "signoff")
 
 # The script runs on a PATH of the shell's own commands and stubs, so no
 # case reaches the real apt-get, make or signoff.

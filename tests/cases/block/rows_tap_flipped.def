@@ -1,0 +1,15 @@
+# Placement case: tap_1 is R0 on the MX row 1; input of tests/test_block_rows.py
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN rows_case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 27600 21760 ) ;
+ROW row_0 safebody 0 0 N DO 60 BY 1 STEP 460 0 ;
+ROW row_1 safebody 0 5440 FS DO 60 BY 1 STEP 460 0 ;
+ROW row_2 safebody 0 10880 N DO 60 BY 1 STEP 460 0 ;
+ROW row_3 safebody 0 16320 FS DO 60 BY 1 STEP 460 0 ;
+COMPONENTS 1 ;
+    - tap1 safebody__tap_1 + PLACED ( 0 5440 ) N ;
+END COMPONENTS
+END DESIGN
