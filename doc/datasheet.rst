@@ -78,7 +78,7 @@ The following table gives each role, as ``block/comparator.py`` writes it to ``b
    * - or
      - safebody__gt1_1
      - 15
-     - complement of the high group's greater signal OR the and above
+     - neither the high group greater nor the and of greater
    * - not_equal
      - safebody__inv_1
      - 7
@@ -95,9 +95,9 @@ The following table gives each role, as ``block/comparator.py`` writes it to ``b
 1.2 Floorplan and routing
 -------------------------
 
-The core holds 28 rows of the safebody site, 14 pairs of an R0 row with VSS at the bottom under an MX row. Every logic cell is two rows high and stands on an R0 row in R0 or MY. Tap columns stand 60 sites (27.6 um) apart across every row, 11 columns of one tap_1 a row, so that each cell's centre lies within 15 um of a tap. Each 58-site segment between columns holds one cell, since the narrowest cell, inv_1, is 30 sites wide. Every row's rails are met1 follow-pins, and met4 straps over alternate tap columns join them. OpenROAD's global and detailed placement place the logic cells, and its global and detailed routers route the signals on li1 to met3.
+The core holds 28 rows of the safebody site, 14 pairs of an R0 row with VSS at the bottom under an MX row. Every logic cell is two rows high and stands on an R0 row in R0 or MY. Tap columns stand 60 sites (27.6 um) apart across every row, 11 columns of one tap_1 a row, so that each cell's centre lies within 15 um of a tap. Each 58-site segment between columns holds one cell, since the narrowest cell, inv_1, is 30 sites wide. Every row's rails are met1 follow-pins. A 1.6 um met4 strap stands over each tap column but the first, VDD and VSS in turn, and joins the rails through via stacks that land on the taps' rails. OpenROAD's global and detailed placement place the logic cells, and its global and detailed routers route the signals on li1 to met3.
 
-The following figures are those of the run of section 1.4.
+The following figures are those of the run named in section 1.4.
 
 .. list-table::
    :header-rows: 1
@@ -115,16 +115,16 @@ The following figures are those of the run of section 1.4.
    * - cell area over core area
      - 48%
    * - routed wire
-     - 8,778 um
+     - 8,792 um
    * - vias
-     - 611
+     - 624
    * - violations after detailed routing
      - 0
 
 1.3 Timing
 ----------
 
-OpenSTA times the routed block with its extracted parasitics and each corner's Liberty. Every input has the slew of the Liberty grid's second point, 8 ns at tt_027C and 640 ns at ss_m40C, and every output drives 14 fF. The derated figures apply each cell's late derate from the history bench, for each output edge, with ``set_timing_derate -late -cell_delay``. The following table gives the worst path from a and b to eq and gt.
+OpenSTA times the routed block with its extracted parasitics and each corner's Liberty. Every input has the slew of the Liberty grid's second point, 8 ns at tt_027C and 640 ns at ss_m40C, and every output drives 14 fF. The derated figures apply each cell's late derate from the history bench, for each input edge, with ``set_timing_derate -late -cell_delay``. The following table gives the worst path from a and b to eq and gt.
 
 .. list-table::
    :header-rows: 1
@@ -135,19 +135,64 @@ OpenSTA times the routed block with its extracted parasitics and each corner's L
      - Worst path with derate
      - Delay with derate (ns)
    * - tt_027C
-     - b[1] fall to gt, 10 cells
-     - 1,753
-     - b[1] fall to eq, 8 cells
-     - 2,548
+     - b[1] rise to gt, 10 cells
+     - 1,754
+     - b[0] fall to gt, 11 cells
+     - 2,142
    * - ss_m40C
      - b[1] fall to gt, 10 cells
-     - 167,956
+     - 167,980
      - b[1] fall to eq, 8 cells
-     - 286,590
+     - 345,810
 
-Without derate the longest path runs through bit 1's xnor2 and the greater chain of every level to gt. With the derates the equality chain to eq is slower, because it passes two not_equal inverters, and inv_1 carries derates of 5.2 to 16.5.
+Without derate the longest path at both corners runs through bit 1's xnor2 and the greater chain of every level to gt. With the derates at ss_m40C the equality chain to eq is the slowest, because it passes three not_equal inverters and inv_1's derate for a rising input is 16.5 there. OpenSTA applies each derate by the arc's input edge. The derates are per cell and input edge, the greatest over the cell's arcs, so the derated figure is that of a path whose every cell meets its own worst history at once. Section 1.4 shows that a path driven back to back comes out far faster.
 
 1.4 Verification
 ----------------
 
-The figures of this section come from ``make check`` in one run.
+The figures of this section and of sections 1.2 and 1.3 come from ``.ci/run`` on a fresh clone of the commit "Commit the placement cases that .gitignore hid, and the CI tool list in its test", with an empty HOME and under ``taskset -c 0,1``. The following table gives each check of the block and its result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Run by
+     - Result
+   * - function equal to ``assign eq = a == b; assign gt = a > b;``
+     - ``block/prove.py``, Yosys SAT on the miter
+     - proved
+   * - vectors: 8 equal pairs, every single-bit difference in both directions on 3 backgrounds, 12 extremes and 260 fixed-seed random pairs
+     - ``block/simulate.py``, Icarus Verilog with the models' specify delays
+     - 376 of 376 as expected
+   * - rows, orientation and tap distance after placement
+     - ``block/rows.tcl`` in ``block/flow.tcl``
+     - 28 rows, 101 double-height cells on R0 rows, every centre within 15 um of a tap
+   * - detailed routing
+     - OpenROAD's detailed router
+     - no violation
+   * - DRC and LVS of the block's GDS, each transistor with its body
+     - signoff's routed check
+     - 8 of 8 items, 962 devices match, no violation in Magic or KLayout
+
+A bench simulates the cells of each worst path at ss_m40C from their extracted netlists in ngspice, with every side input held at the value that passes the edge and each output loaded by OpenSTA's net capacitance. The path's input is a 640 ns ramp. With the body settled, every input holds for 8 ms before the edge. Back to back, the input makes the opposite edge first, and the measured edge follows 0 us to 10 ms after the path's output has reached its full level. The following table compares both runs with OpenSTA, as ``benches/path.py`` printed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - Ratio
+     - Bound
+   * - b[1] fall to gt, settled, against OpenSTA without derate
+     - 167,980
+     - 157,692
+     - 0.939
+     - 0.90 to 1.10
+   * - b[1] fall to eq, back to back, against OpenSTA with derate
+     - 345,810
+     - 134,114
+     - 0.388
+     - at most 1
+
+The back-to-back run is slowest when its edge follows at once, and then lies 4.7% above the same path settled, 128,124 ns. Each inverter on that path takes about 1.5 times its settled delay, against its derate of 16.5, because the edge before it leaves its body only partly moved.

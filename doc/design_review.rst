@@ -9,7 +9,7 @@ safebody design review
 1. Scope
 ========
 
-This record holds every finding against the library's plan and design. Each finding gives the failing case, its severity, the fix, and the test or run that covers it, or "not built yet" where the part that the fix belongs to does not exist. Section 2 holds the findings of "Design review of the safebody plan", section 3 those found while building the cells, and section 4 the cases of "Cases from a second review of the plan". Section 5 gives the figures that the findings rely on, each with the command that made it.
+This record holds every finding against the library's plan and design. Each finding gives the failing case, its severity, the fix, and the test or run that covers it, or "not built yet" where the part that the fix belongs to does not exist. Section 2 holds the findings of "Design review of the safebody plan", section 3 those found while building the cells and the comparator block, and section 4 the cases of "Cases from a second review of the plan". Section 5 gives the figures that the findings rely on, each with the command that made it.
 
 The cells built are safebody__inv_1, safebody__xor2_1, safebody__xnor2_1, safebody__gt1_1 and safebody__tap_1. Every part that is not built yet stands in ``signoff/pending``.
 
@@ -36,7 +36,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - VB settles in microseconds to seconds while a gate switches in nanoseconds to microseconds, so Liberty from a settled body is optimistic after a recent edge.
      - high
      - Liberty keeps the settled start. A history bench measures every arc after the opposite edge, and its worst ratio becomes the late derate.
-     - ``benches/history.py``, the [[bench]] history of the configuration, and the derates that ``make history`` writes for the block's OpenSTA runs (section 5.9). ``benches/path.py`` drives the block's worst derated path back to back at ss_m40C and holds it to the derated figure (section 5.10). Section 4, case C1, adds a rule for the bench.
+     - ``benches/history.py``, the [[bench]] history of the configuration, and the derates that ``make history`` writes for the block's OpenSTA runs (section 5.9). ``benches/path.py`` drives the block's worst derated path back to back at ss_m40C and holds it to the derated figure ("safebody datasheet", section 1.4). Section 4, case C1, adds a rule for the bench.
    * - R3
      - A junction bound of 1.0 nA at 125 C lies below the physical floor of two series junctions across VDD.
      - high
@@ -61,7 +61,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - The CI budget did not close on 2 cores.
      - medium
      - The budget is written for 2 cores, with characterisation held by its grid and by one deck per cell and corner.
-     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took the minutes given there on 2 cores. Characterisation and the benches are not built yet, so the budget's larger lines are not measured.
+     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took 13.22 minutes on 2 cores against the budget's 57, with characterisation at 1.80 against 16, the history and path benches at 5.06 against 8, the block's netlist, routing and GDS at 0.24 against 6, and signoff at 2.00 against 20.
    * - R8
      - At the 12.0 um minimum of the keep-outs the pocket holds no transistor.
      - medium
@@ -182,10 +182,10 @@ The comparator block found five more, entered with the prefix B.
      - Fix
      - Covered by
    * - B1
-     - The narrowest GLBB cell, inv_1, is 30 sites wide, so no two cells fit in the 58 sites between tap columns. Each segment of a row pair holds one cell, and the block's 101 cells take 101 of its 140 segments at a utilisation of 48% (section 5.10).
+     - The narrowest GLBB cell, inv_1, is 30 sites wide, so no two cells fit in the 58 sites between tap columns. Each segment of a row pair holds one cell, and the block's 101 cells take 101 of its 140 segments at a utilisation of 48% ("safebody datasheet", section 1.2).
      - medium
      - None within the plan, whose tap pitch and cell widths are kept. The block's area is therefore set by its cell count and not by its cell area.
-     - The block's figures in section 5.10.
+     - The block's figures in "safebody datasheet", section 1.2.
    * - B2
      - Yosys's read_slang left each cell model out of the design when the models and the netlist were read in one call, since the models lie between ```celldefine`` and ```endcelldefine``. The proof then stopped at a cell without a model.
      - medium
@@ -525,7 +525,7 @@ The probe's two-stage history figures match the delay at the shortest interval. 
 5.7 CI time
 -----------
 
-``.ci/run`` on a fresh clone of the commit "Characterise the central cells at tt_027C and ss_m40C: Liberty, specify delays, history bench and its derates", with an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 is not part of CI; its test is.
+``.ci/run`` on a fresh clone of the commit "Commit the placement cases that .gitignore hid, and the CI tool list in its test", with an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 is not part of CI; its test is. netlist, route and stream build the comparator block, and history, timing and path time it.
 
 .. list-table::
    :header-rows: 1
@@ -533,24 +533,36 @@ The probe's two-stage history figures match the delay at the shortest interval. 
    * - Step
      - Minutes
    * - install
-     - 0.35
+     - 0.33
    * - cells
      - 0.07
    * - extract
-     - 0.05
+     - 0.07
    * - char
-     - 1.67
+     - 1.80
    * - test
-     - 2.93
+     - 3.63
+   * - netlist
+     - 0.02
+   * - route
+     - 0.17
+   * - stream
+     - 0.05
+   * - history
+     - 1.93
+   * - timing
+     - 0.02
+   * - path
+     - 3.13
    * - signoff
-     - 1.38
+     - 2.00
    * - all
-     - 6.45
+     - 13.22
 
 5.8 Characterisation
 --------------------
 
-``make liberty`` characterises the five cells at both corners in one ngspice run for each cell and corner. In the ``.ci/run`` of section 5.7, under ``taskset -c 0,1``, the runs took the minutes of the following table, and the step 1.67 minutes in all, with every input edge followed by the 8 ms window of finding E2.
+``make liberty`` characterises the five cells at both corners in one ngspice run for each cell and corner. In the ``.ci/run`` on a fresh clone of the commit "Characterise the central cells at tt_027C and ss_m40C: Liberty, specify delays, history bench and its derates", under ``taskset -c 0,1``, the runs took the minutes of the following table, and the step 1.67 minutes in all, with every input edge followed by the 8 ms window of finding E2.
 
 .. list-table::
    :header-rows: 1
@@ -611,7 +623,7 @@ The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, 
 5.9 History
 -----------
 
-``signoff run signoff/safebody.toml`` ran the history bench at both corners, with the input slew and load of each corner's second grid point (8 ns and 14 fF at tt_027C, 640 ns and 14 fF at ss_m40C). The following table gives, for each cell, its greatest ratio of worst-history delay to the static twin's delay over its arcs, and its late derates as ``build/history/derate_CORNER.tcl`` holds them.
+``signoff run signoff/safebody.toml`` ran the history bench at both corners, with the input slew and load of each corner's second grid point (8 ns and 14 fF at tt_027C, 640 ns and 14 fF at ss_m40C). The following table gives, for each cell, its greatest ratio of worst-history delay to the static twin's delay over its arcs from that run, and its late derates for a rising and a falling input as ``make history`` wrote them to ``build/history/derate_CORNER.tcl`` in the run of section 5.7. OpenSTA applies a derate by the arc's input edge (finding B5).
 
 .. list-table::
    :header-rows: 1
@@ -619,13 +631,13 @@ The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, 
    * - Cell
      - Ratio to twin, tt_027C
      - Ratio to twin, ss_m40C
-     - Derate rise and fall, tt_027C
-     - Derate rise and fall, ss_m40C
+     - Derate, input rise and fall, tt_027C
+     - Derate, input rise and fall, ss_m40C
    * - safebody__inv_1
      - 0.828
      - 0.987
-     - 8.07 and 5.23
-     - 10.73 and 16.51
+     - 5.23 and 8.07
+     - 16.51 and 10.74
    * - safebody__xor2_1
      - 0.727
      - 0.659
@@ -640,6 +652,6 @@ The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, 
      - 0.670
      - 0.587
      - 1.00 and 1.00
-     - 1.00 and 1.37
+     - 1.37 and 1.00
 
 inv_1's output fall at ss_m40C decides the history row, 9,307 ns right after full level against the twin's 9,431 ns and the settled 564 ns. The two-stage cells are faster right after an opposite edge than settled, 9,188 ns against 23,483 ns for xor2_1's A rise when !B at ss_m40C, and their derates above 1 lie within 0.03% of it, the difference between two runs of the same settled edge. gt1_1's B rise when A at ss_m40C is the one two-stage arc that is slower after its opposite edge.
