@@ -29,7 +29,7 @@ set site_width   0.46
 set row_height   5.44
 set tap_cell     safebody__tap_1
 set tap_pitch    60           ;# sites, "safebody architecture" section 4.3
-set columns      10           ;# tap columns less one, across the core
+set columns      10           ;# segments across the core, one fewer than tap columns
 set pairs        14           ;# row pairs, each a VSS-bottom R0 row under an MX row
 set margin_x     [expr {12 * $site_width}]
 set margin_y     $row_height
