@@ -52,7 +52,7 @@ liberty: extracted
 # hand at each corner; signoff runs the same bench for the history row
 history: liberty
 	$(TIMED) history sh -c 'for corner in tt_027C ss_m40C; do \
-	    PYTHONPATH=src $(PYTHON) benches/history.py --corner $$corner || exit 1; done'
+	    $(RUN_PYTHON) benches/history.py --corner $$corner || exit 1; done'
 
 # Committed views, compared with rebuilt ones by signoff's rebuilt check
 views: lib
@@ -94,7 +94,7 @@ path: timing
 # ------------------------------------------------------------------------------
 
 test: lib
-	$(TIMED) test env PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider
+	$(TIMED) test env $(RUN_PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: lib block
 	$(TIMED) signoff signoff run signoff/safebody.toml

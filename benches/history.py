@@ -493,14 +493,20 @@ def opposite(arc):
     return characterise.Arc(arc.pin, flip[arc.edge], arc.side, arc.output, flip[arc.output_edge])
 
 
-def run_spice(text, folder, runs, probes, vdd, where):
-    """Run a deck of transients; a failure names the first run without its waveform."""
+def run_spice(text, folder, runs, probes, vdd, where, figures=()):
+    """Run a deck of transients and return the figures it prints, FIGURES among
+    them; a failure names the first run without its waveform. A run whose stop
+    ngspice computes (stop None) is judged by its file alone."""
     try:
-        spice.run(text, folder, [f"done_{n:04d}" for n in range(len(runs))])
+        return spice.run(text, folder, [f"done_{n:04d}" for n in range(len(runs))] + list(figures))
     except spice.SpiceError as error:
         for number, run in enumerate(runs):
+            path = Path(folder) / f"run_{number:04d}.txt"
             try:
-                waveform(Path(folder) / f"run_{number:04d}.txt", probes, run, vdd, where)
+                if run.stop is None and not path.is_file():
+                    raise BenchError(f"no {path.name}")
+                if run.stop is not None:
+                    waveform(path, probes, run, vdd, where)
             except BenchError:
                 raise BenchError(f"{where}, {run.name}: {error}") from None
         raise BenchError(f"{where}, after its last run: {error}") from None

@@ -400,21 +400,9 @@ def back_to_back_deck(chains, cells, files, corner):
 
 
 def run_deck(text, folder, runs, figures, probes, vdd, where):
-    """Run a deck; a failure names the first run without its waveform. Minutes and figures."""
+    """Run a deck through the history bench's runner; its minutes and figures."""
     began = time.monotonic()
-    try:
-        found = spice.run(text, folder, [f"done_{n:04d}" for n in range(len(runs))] + figures)
-    except spice.SpiceError as error:
-        for number, run in enumerate(runs):
-            path = Path(folder) / f"run_{number:04d}.txt"
-            try:
-                if run.stop is None and not path.is_file():
-                    raise BenchError(f"no {path.name}")
-                if run.stop is not None:
-                    history.waveform(path, probes, run, vdd, where)
-            except BenchError:
-                raise BenchError(f"{where}, {run.name}: {error}") from None
-        raise BenchError(f"{where}, after its last run: {error}") from None
+    found = history.run_spice(text, folder, runs, probes, vdd, where, figures)
     return (time.monotonic() - began) / 60, found
 
 

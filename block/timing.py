@@ -59,7 +59,7 @@ class Stage:
 
 
 @dataclass
-class Path_:
+class TimingPath:
     corner:          str
     derated:         bool
     startpoint:      str
@@ -115,7 +115,7 @@ def read_points(path):
 
 
 def read_path(path, corner, derated, pin_capacitances, output_load_ff):
-    """One Path_ from a report, with each stage's input, output and load."""
+    """One TimingPath from a report, with each stage's input, output and load."""
     startpoint, endpoint, points, arrival = read_points(path)
     if not points or points[0]["what"] != "input external delay":
         raise TimingError(f"{path}: the path does not start at an input's external delay")
@@ -128,7 +128,7 @@ def read_path(path, corner, derated, pin_capacitances, output_load_ff):
         raise TimingError(f"{path}: the path does not run from port {startpoint} to port {endpoint}")
     if len(body[0]["numbers"]) != 4:
         raise TimingError(f"{path}: the start port's line lacks its capacitance")
-    result = Path_(corner, derated, startpoint, body[0]["edge"], endpoint, body[0]["numbers"][1],
+    result = TimingPath(corner, derated, startpoint, body[0]["edge"], endpoint, body[0]["numbers"][1],
                    output_load_ff, arrival)
 
     pins = body[1:-1]

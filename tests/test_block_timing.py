@@ -89,7 +89,7 @@ def test_arrival_is_the_sum_of_delays(pins):
 # ------------------------------------------------------------------------------
 
 def path_of(arrival, endpoint):
-    return timing.Path_("ss_m40C", False, "a[0]", "rise", endpoint, 640.0, 14.0, arrival)
+    return timing.TimingPath("ss_m40C", False, "a[0]", "rise", endpoint, 640.0, 14.0, arrival)
 
 
 def test_worst_in_both_orders():

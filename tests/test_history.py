@@ -197,6 +197,27 @@ def test_failed_simulation_names_cell_arc_and_corner(tmp_path):
     assert "A fall to Y rise" not in str(error.value)
 
 
+def test_runner_returns_extra_figures_and_names_a_run_without_its_file(tmp_path):
+    """A run whose stop ngspice computes is judged by its file alone."""
+    lines = ["* two transients, the second stop computed", "VIN_A A 0 PWL(0 0 1n 0.5)", "R1 A 0 1k",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "tran 1n 10n", "wrdata run_0000.txt v(a)", 'echo "done_0000 = 1"',
+             'echo "full_case = 2.5e-09"']
+    runs = [history.Run("first", 10e-9, {"A": 0}, {"A": 1}), history.Run("computed", None, {"A": 0}, {"A": 0})]
+
+    # both runs written
+    good = lines + ["tran 1n 20n", "wrdata run_0001.txt v(a)", 'echo "done_0001 = 1"', ".endc", ".end"]
+    found = history.run_spice("\n".join(good) + "\n", tmp_path / "good", runs, ["v(a)"], CORNER.vdd,
+                              "case", ["full_case"])
+    assert found["full_case"] == pytest.approx(2.5e-9)
+
+    # the second run's transient fails and writes no file
+    bad = lines + ["tran 1n 20n 30n", 'echo "done_0001 = 1"', ".endc", ".end"]
+    with pytest.raises(history.BenchError, match="case, computed"):
+        history.run_spice("\n".join(bad) + "\n", tmp_path / "bad", runs, ["v(a)"], CORNER.vdd,
+                          "case", ["full_case"])
+
+
 def liberty_text(corner, values):
     grid = characterise.GRIDS[corner.name]
     slews, loads = ", ".join(f"{s:g}" for s in grid.slews), ", ".join(f"{l:g}" for l in grid.loads)
