@@ -8,6 +8,7 @@ PYTHON      := $(VENV)/bin/python
 TIMED       := tools/timed
 CELLS_DIR   := build/cells
 LIB_DIR     := build/lib
+MODEL_DIR   := build/model
 CORNERS     := tt_027C,ss_m40C
 CELL_NAMES  := safebody__inv_1 safebody__xor2_1 safebody__xnor2_1 safebody__gt1_1 safebody__tap_1
 BLOCK_DIR   := build/block
@@ -21,13 +22,13 @@ RC_RULES    := $(KIT)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre
 RUN_PYTHON  := PYTHONPATH=src $(PYTHON)
 SAFEBODY    := $(RUN_PYTHON) -m safebody.cli
 
-.PHONY: lib cells extracted liberty history views netlist block timing path test signoff check clean
+.PHONY: lib cells extracted liberty fit history views netlist block timing path test signoff check clean
 
 # ------------------------------------------------------------------------------
 # Library
 # ------------------------------------------------------------------------------
 
-lib: $(VENV)/installed cells extracted liberty
+lib: $(VENV)/installed cells extracted liberty fit
 
 $(VENV)/installed: pyproject.toml
 	$(TIMED) install sh -c '$(PYTHON_BASE) -m venv $(VENV) && \
@@ -48,6 +49,10 @@ extracted: cells
 liberty: extracted
 	$(TIMED) char env $(SAFEBODY) char --corners $(CORNERS) --out $(LIB_DIR)
 
+# Subthreshold parameters of each device and corner, for the model's benches
+fit: $(VENV)/installed
+	$(TIMED) fit $(SAFEBODY) fit --out $(MODEL_DIR)/fit.csv
+
 # Late derates for the block's static timing, from the history bench run by
 # hand at each corner; signoff runs the same bench for the history row
 history: liberty
@@ -60,6 +65,7 @@ views: lib
 	cp $(CELLS_DIR)/*.cdl cdl/
 	cp $(CELLS_DIR)/*.v verilog/
 	cp $(LIB_DIR)/*.lib $(LIB_DIR)/*.body.csv lib/
+	cp $(MODEL_DIR)/fit.csv doc/model/
 
 # ------------------------------------------------------------------------------
 # Comparator block

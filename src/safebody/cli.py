@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from safebody import cells, characterise, spice
+from safebody import cells, characterise, fit, spice
 
 CENTRAL = ["safebody__inv_1", "safebody__xor2_1", "safebody__xnor2_1", "safebody__gt1_1", "safebody__tap_1"]
 
@@ -36,7 +36,19 @@ def main(argv=None):
     char.add_argument("--cells", type=_names, default=CENTRAL, help="cells by full name")
     char.add_argument("--views", default="build/cells", help="folder of the LEF and Verilog views")
     char.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    fitting = commands.add_parser("fit", help="fit the subthreshold model to ngspice DC sweeps")
+    fitting.add_argument("--corners", type=_names, default=list(fit.CORNERS), help="corners, such as tt_125C")
+    fitting.add_argument("--out", default="build/model/fit.csv", help="the fitted table")
     args = parser.parse_args(argv)
+
+    if args.command == "fit":
+        try:
+            corners = [fit.corner_by_name(name) for name in args.corners]
+            print(fit.write_table(fit.fit_all(corners), args.out))
+        except (fit.FitError, spice.SpiceError) as error:
+            print(f"safebody: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.command == "char":
         unknown = [c for c in args.corners if c not in spice.CORNERS or c not in characterise.GRIDS]
