@@ -22,7 +22,7 @@ RC_RULES    := $(KIT)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre
 RUN_PYTHON  := PYTHONPATH=src $(PYTHON)
 SAFEBODY    := $(RUN_PYTHON) -m safebody.cli
 
-.PHONY: lib cells extracted liberty fit history views netlist block timing path test signoff check clean
+.PHONY: lib cells extracted liberty fit model-doc history views netlist block timing path test signoff check clean
 
 # ------------------------------------------------------------------------------
 # Library
@@ -52,6 +52,10 @@ liberty: extracted
 # Subthreshold parameters of each device and corner, for the model's benches
 fit: $(VENV)/installed
 	$(TIMED) fit $(SAFEBODY) fit --out $(MODEL_DIR)/fit.csv
+
+# Tables and figures of the model's datasheet, committed in doc/model
+model-doc: fit
+	$(TIMED) model-doc $(RUN_PYTHON) tools/model_doc.py
 
 # Late derates for the block's static timing, from the history bench run by
 # hand at each corner; signoff runs the same bench for the history row
