@@ -51,11 +51,11 @@ liberty: extracted
 
 # Subthreshold parameters of each device and corner, for the model's benches
 fit: $(VENV)/installed
-	$(TIMED) fit $(SAFEBODY) fit --out $(MODEL_DIR)/fit.csv
+	$(TIMED) fit env $(SAFEBODY) fit --out $(MODEL_DIR)/fit.csv
 
 # Tables and figures of the model's datasheet, committed in doc/model
 model-doc: fit
-	$(TIMED) model-doc $(RUN_PYTHON) tools/model_doc.py
+	$(TIMED) model-doc env $(RUN_PYTHON) tools/model_doc.py
 
 # Late derates for the block's static timing, from the history bench run by
 # hand at each corner; signoff runs the same bench for the history row
