@@ -9,8 +9,8 @@ import io
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from safebody import characterise, fit, functions, model, spice
@@ -188,17 +188,8 @@ def measure_cell(cell, corner, parameters, folder):
 
 def measure(cells, corner, parameters, folder):
     """Every cell at one corner, one worker a cell, over the allowed cores."""
-    with ThreadPoolExecutor(max_workers=spice.workers(len(cells))) as pool:
-        jobs = [pool.submit(measure_cell, cell, corner, parameters, Path(folder) / cell) for cell in cells]
-        try:
-            levels = []
-            for job in jobs:
-                levels += job.result()
-        except BaseException:
-            for job in jobs:
-                job.cancel()
-            raise
-    return levels
+    calls = [partial(measure_cell, cell, corner, parameters, Path(folder) / cell) for cell in cells]
+    return [level for levels in spice.run_all(calls) for level in levels]
 
 
 # ------------------------------------------------------------------------------

@@ -10,8 +10,8 @@ import io
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from safebody import characterise, functions, model, spice
@@ -155,17 +155,8 @@ def measure_cell(cell, corner, folder):
 
 def measure(cells, corner, folder):
     """Every cell, one worker a cell, over the allowed cores."""
-    with ThreadPoolExecutor(max_workers=spice.workers(len(cells))) as pool:
-        jobs = [pool.submit(measure_cell, cell, corner, Path(folder) / name) for name, cell in cells.items()]
-        try:
-            found = []
-            for job in jobs:
-                found += job.result()
-        except BaseException:
-            for job in jobs:
-                job.cancel()
-            raise
-    return found
+    calls = [partial(measure_cell, cell, corner, Path(folder) / name) for name, cell in cells.items()]
+    return [delay for delays in spice.run_all(calls) for delay in delays]
 
 
 def greatest(delays):

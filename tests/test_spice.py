@@ -165,6 +165,18 @@ def test_corners_equal_the_locked_limits():
     assert ours == locked
 
 
+def test_pool_keeps_the_order_of_its_calls():
+    calls = [lambda value=value: value * value for value in (3, 1, 2)]
+    assert spice.run_all(calls) == [9, 1, 4]
+
+
+def test_pool_raises_the_first_failure():
+    def broken():
+        raise spice.SpiceError("run 2 failed")
+    with pytest.raises(spice.SpiceError, match="run 2 failed"):
+        spice.run_all([lambda: 1, broken, lambda: 3])
+
+
 def test_garbled_deck_fails(tmp_path):
     # ngspice's own message, never the runner's for a missing ngspice
     assert shutil.which("ngspice"), "ngspice is not on PATH"

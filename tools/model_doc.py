@@ -9,7 +9,6 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
@@ -410,22 +409,10 @@ def current_rows(fitted, runs=FIT_RUNS):
 # Simulation
 # ------------------------------------------------------------------------------
 
-def in_pool(calls):
-    """Each call of CALLS over the allowed cores, the results in order."""
-    with ThreadPoolExecutor(max_workers=spice.workers(len(calls))) as pool:
-        futures = [pool.submit(call) for call in calls]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-
-
 def measure_levels(corner, parameters, folder):
     """Every cell at CORNER through bbg.measure_cell, the cells in parallel."""
     calls = [partial(bbg.measure_cell, cell, corner, parameters, Path(folder) / cell) for cell in bbg.CELLS]
-    return [level for levels in in_pool(calls) for level in levels]
+    return [level for levels in spice.run_all(calls) for level in levels]
 
 
 def corner_name(process, temp):
@@ -453,7 +440,7 @@ def fit_corners(corners, folder):
     """The four devices at each corner, one fit.fit_all job a device."""
     calls = [partial(fit.fit_all, [corner], Path(folder), (size,), quiet) for corner in corners for size in fit.SIZES]
     devices = {}
-    for fitted in in_pool(calls):
+    for fitted in spice.run_all(calls):
         for corner, device in fitted:
             devices.setdefault(corner.name, []).append(device)
     return {c.name: model.Parameters(c.name, c.process, c.temp, devices[c.name]) for c in corners}
@@ -554,7 +541,7 @@ def generate(fit_path, doc):
         if corner.name in measured and same_rows(corner, fresh[corner.name].devices.values(), tables[corner.name]):
             levels[corner.name] = measured[corner.name]
     todo = [corner for corner in every if corner.name not in levels]
-    found = in_pool([partial(bbg.measure_cell, cell, corner, fresh[corner.name],
+    found = spice.run_all([partial(bbg.measure_cell, cell, corner, fresh[corner.name],
                              OUTPUT / "temperature" / corner.name / cell)
                      for corner in todo for cell in bbg.CELLS])
     runs += len(found)

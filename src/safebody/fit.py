@@ -4,8 +4,8 @@
 
 import math
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy
@@ -244,15 +244,8 @@ def fit_all(corners, folder=OUTPUT / "runs", sizes=SIZES, progress=print):
     """Every device at every corner, one ngspice run each, over the allowed cores."""
     jobs = [(corner, size) for corner in corners for size in sizes]
     started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=spice.workers(len(jobs))) as pool:
-        futures = [pool.submit(fit_device, size, corner, Path(folder) / corner.name / size.model)
-                   for corner, size in jobs]
-        try:
-            devices = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    devices = spice.run_all(partial(fit_device, size, corner, Path(folder) / corner.name / size.model)
+                            for corner, size in jobs)
     for (corner, _), device in zip(jobs, devices):
         progress(f"fit: {device.model} at {corner.name}: n {device.n:.4f}, VTH0 {device.vth0:.4f} V, "
                  f"RMS {device.rms_ln:.4f} in ln(I) over {device.points} points")

@@ -6,6 +6,7 @@ import os
 import re
 import signal
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -82,6 +83,22 @@ def workers(jobs):
     if not isinstance(jobs, int) or isinstance(jobs, bool) or jobs < 1:
         raise ValueError(f"a pool needs at least one job, not {jobs!r}")
     return min(len(os.sched_getaffinity(0)), jobs)
+
+
+def run_all(calls):
+    """Each call of CALLS on a pool over the allowed cores, the results in order.
+
+    The first failure cancels the calls that have not started and is raised.
+    """
+    calls = list(calls)
+    with ThreadPoolExecutor(max_workers=workers(len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def failures(log):
