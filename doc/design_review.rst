@@ -31,7 +31,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - The thesis's source-follower BBG moved VB by 63 mV at tt_027C, since the forward-biased source junctions of the logic devices carry more current than its devices.
      - high
      - A push-pull BBG, pfet_01v8_hvt from VDD and nfet_01v8 to VSS, both gates on the cell's !Y node (on A in inv_1). A node model of VB holds the levels to 50 mV.
-     - The topology of every GLBB cell and its CDL. ``tests/test_spice.py`` solves inv_1's CDL and requires VH above VL by 0.25 V at tt_027C and ss_m40C (section 5.1). ``tests/test_circuits.py`` requires the BBG of every form to be one nfet_01v8 and one pfet_01v8_hvt gated on YN, the only devices that drive VB. The node model, the bbg bench and the rows bbg_high and bbg_low are not built yet.
+     - The topology of every GLBB cell and its CDL. ``tests/test_spice.py`` solves inv_1's CDL and requires VH above VL by 0.25 V at tt_027C and ss_m40C (section 5.1). ``tests/test_circuits.py`` requires the BBG of every form to be one nfet_01v8 and one pfet_01v8_hvt gated on YN, the only devices that drive VB. ``benches/bbg.py`` holds the node model's VB of every cell and input state to the extracted cell's operating point, and the rows bbg_high and bbg_low are judged at both corners (section 5.10). The closed form, which balances the BBG alone, misses VH by about 100 mV (finding M1).
    * - R2
      - VB settles in microseconds to seconds while a gate switches in nanoseconds to microseconds, so Liberty from a settled body is optimistic after a recent edge.
      - high
@@ -206,6 +206,38 @@ The comparator block found five more, entered with the prefix B.
      - high
      - ``derates`` in ``benches/history.py`` takes, for each cell and input edge, the greatest ratio over the arcs whose input makes that edge, so arcs of both senses from one input edge share the greater value.
      - ``tests/test_block_timing.py::test_opensta_derates_by_the_input_edge`` runs OpenSTA on one inv_1 and requires its output fall to take the rise derate. ``tests/test_history.py`` requires the keying, with two arcs of opposite senses from one input edge.
+
+The body-bias model found four more, entered with the prefix M. Its figures are in section 5.10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The closed form, which balances the BBG's two devices alone the way the thesis derives equation 2.5, puts VH within a few microvolts of VDD at every corner. The off nfet_01v8 of 1 um carries about a millionth of the on pfet's current, so only the on device's factor 1 - exp(-VDS/VT) balances them. The extracted cells' VH lies 98 mV lower at tt_027C and 109 mV lower at ss_m40C, because the logic nfets' source junctions, forward-biased by VH, carry far more than the BBG's off device. Equation 2.5's own form, with both factors taken as 1, gives 1.46 V at tt_027C, beyond the supply.
+     - medium
+     - None to the closed form, which is the specification's stretch figure. The node model adds every junction on VB and every net of the logic. It meets the binding rows with 8.7 mV at worst at tt_027C and ss_m40C, and stays within 27 mV at tt and ss at 125 C. The stretch row bbg_closed_high stands in ``signoff/pending`` as a true miss. The closed form's VL meets bbg_closed_low at both corners (22.8 and 0.6 mV).
+     - ``benches/bbg.py`` prints both figures at each corner. ``tests/test_model.py`` holds the closed form to a fixed-point solution and equation 2.5's form to a hand calculation.
+   * - M2
+     - In weak inversion the thesis's current factor beta and the zero-bias threshold VTH0 enter the current only as beta exp(-VTH0 / n VT), so a least-squares fit on ln(I) has one coefficient for both and cannot return either.
+     - low
+     - beta is fixed at 100 nA times W/L, the constant-current criterion, and VTH0 is the threshold under that criterion. VH, VL and the delay ratio depend on the product alone, so no figure changes with the choice.
+     - ``tests/test_fit.py`` recovers n, VTH0, eta_D and eta_B to 1% from currents that the model itself generates.
+   * - M3
+     - The fit's error follows the body bias in a curve rather than scattering. For the lvt nfet at tt_027C, ln(I) from ngspice less ln(I) from the model averages +0.23 at VBS = -0.2 V, -0.20 at +0.2 V and +0.34 at +0.5 V, and the whole-range RMS error is 0.15 to 0.76 in ln(I) over the devices and corners. A straight body term cannot follow BSIM4's body effect over 0.7 V of body bias, and the logic nfet sits near VBS = VH, where the line is worst.
+     - low
+     - The thesis's linear term is kept, as the specification asks for its model. The node model's error stays within 27 mV of the extracted levels at every corner.
+     - ``tests/test_fit.py`` compares one swept point of each device with a fresh ngspice run within the fit's own RMS error. The bbg bench's rows judge the levels themselves.
+   * - M4
+     - The model's delay ratio for inv_1 at tt_027C and 0.4 V is 0.106 for the fall and 0.071 for the rise, against 0.133 and 0.089 simulated on the extracted cell. The model takes a step input and a body held at its level, while the bench drives an 8 ns ramp and the input's edge kicks VB by 30 to 40 mV through the BBG's gates and the wiring from A to VB.
+     - low
+     - None. The bench prints the model's ratio beside the measured one, and the row thesis_delay judges the measured ratio.
+     - ``tests/test_thesis.py`` holds the model's ratio to a hand calculation at gain 0 and to a numerical integral of equation 2.13 at gain 0.3, and holds the measured ratio of inv_1 to a second simulation with ngspice's own measures within 2%.
 
 4. Cases of the second review
 =============================
@@ -655,3 +687,8 @@ The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, 
      - 1.37 and 1.00
 
 inv_1's output fall at ss_m40C decides the history row, 9,307 ns right after full level against the twin's 9,431 ns and the settled 564 ns. The two-stage cells are faster right after an opposite edge than settled, 9,188 ns against 23,483 ns for xor2_1's A rise when !B at ss_m40C, and their derates above 1 lie within 0.03% of it, the difference between two runs of the same settled edge. gt1_1's B rise when A at ss_m40C is the one two-stage arc that is slower after its opposite edge.
+
+5.10 Body-bias model
+--------------------
+
+The figures of findings M1, M3 and M4 come from runs on commit 973126a, from the project's root, after ``make lib``. The body levels are those of "safebody body-bias model", section 4.3, printed by ``PYTHONPATH=src .venv/bin/python benches/bbg.py --corner CORNER`` at tt_027C, ss_m40C, tt_125C and ss_125C. The delay ratios are those of its section 5.2, printed by ``PYTHONPATH=src .venv/bin/python benches/thesis.py --corner tt_027C --vdd 0.4``. The fit's RMS errors are those of its section 3, written by ``PYTHONPATH=src .venv/bin/python -m safebody.cli fit``, and they range from 0.149 to 0.757 in ln(I), the greatest for pfet_01v8 at ss_m40C. The averages of finding M3 are over the weak-inversion points of the tt_027C sweep of nfet_01v8_lvt at each body bias, against the fitted table.

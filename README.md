@@ -16,7 +16,7 @@ The following cells are built. Every other cell of the plan is listed in `signof
 
 ## 2. Use
 
-Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, and characterises the extracted netlists into one Liberty file for each corner in `build/lib`. `make check` runs the unit tests, builds, routes and times the comparator block, and then runs `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
+Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, characterises the extracted netlists into one Liberty file for each corner in `build/lib`, and fits the body-bias model's device parameters into `build/model/fit.csv`. `make check` runs the unit tests, builds, routes and times the comparator block, and then runs `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
 
     make lib
     make check
@@ -26,11 +26,12 @@ The package is also used from the shell or from Python.
     safebody gen xor2 --drive 1 --out build/cells
     safebody gen tap --out build/cells
     safebody char --corners tt_027C,ss_m40C
+    safebody fit --corners tt_027C,tt_125C
 
     from safebody import cells
     cells.xor2(drive=1).write("build/cells")
 
-`make views` copies the built LEF, CDL, Verilog and Liberty views into `lef/`, `cdl/`, `verilog/` and `lib/`, where they are committed and compared with each rebuilt view.
+`make views` copies the built LEF, CDL, Verilog and Liberty views into `lef/`, `cdl/`, `verilog/` and `lib/`, and the fitted table into `doc/model/`, where they are committed and compared with each rebuilt one.
 
 ## 3. Liberty
 
@@ -45,11 +46,23 @@ The tables are NLDM, input slew by output load, with delay at 50% and slew from 
 
 Every input has its capacitance as charge over swing over the whole window, every input state its leakage, and every arc its internal energy, the edge part plus the body part of "safebody architecture", section 7. `lib/safebody_CORNER.body.csv` gives the body part on its own. The Verilog models' specify delays are those of the tt_027C tables at 8 ns and 14 fF.
 
-## 4. Sign-off
+## 4. Body-bias model
+
+`safebody fit` sweeps each device of a drive-1 cell in ngspice, one deck for each device and corner at tt_027C, ss_m40C and tt and ss at 125 C, and fits the subthreshold model of "Low voltage digital design exploiting dynamic body biasing techniques", section 2.2.1, by least squares on the logarithm of the current. It writes `build/model/fit.csv`, which `make views` copies to `doc/model/fit.csv`. `safebody.model` predicts each cell's body levels VH and VL in closed form and with a node model that adds the junctions and the logic's leakage, and the delay ratio of a GLBB inverter over its static twin.
+
+Two signoff benches judge the model. `benches/bbg.py` compares VH and VL from the node model and the closed form with the extracted cells' operating points, and `benches/thesis.py` measures the GLBB delay over the static twin's at 0.4 V. By hand, the bbg bench runs at any fitted corner and the thesis bench at tt_027C with any supply.
+
+    PYTHONPATH=src .venv/bin/python benches/bbg.py --corner tt_125C
+    PYTHONPATH=src .venv/bin/python benches/thesis.py --corner tt_027C --vdd 0.4
+    make model-doc
+
+`make model-doc` writes the tables and figures of `doc/model.rst` into `doc/model/`, where they are committed.
+
+## 5. Sign-off
 
 The project needs the `signoff` command of the machine, which is the project's sign-off. It judges what the project has built and builds nothing. Only a last line of SIGNOFF PASS from `signoff run signoff/safebody.toml` is signed off. Every item that is not met yet stands in `signoff/pending` with its reason, and while that list holds a row no release is cut.
 
-## 5. Comparator block
+## 6. Comparator block
 
 The routed block is `safebody_comparator16`, a 16-bit unsigned comparator built of the library's cells, and `doc/datasheet.rst`, section 1, describes it. `make block` writes its structural Verilog with `block/comparator.py`, proves it equal to `assign eq = a == b; assign gt = a > b;` with Yosys, simulates it on a fixed list of vectors in Icarus Verilog, and places and routes it in OpenROAD with `block/flow.tcl`. KLayout then streams the GDS with the cells' own layouts into `build/block`, where signoff's routed check reads it.
 
@@ -59,6 +72,6 @@ The routed block is `safebody_comparator16`, a 16-bit unsigned comparator built 
 
 `make timing` runs OpenSTA on the routed block at both corners, without and with each cell's late derate from the history bench, and writes the worst paths into `build/block/timing`. `make path` simulates the worst paths' cells at ss_m40C from their extracted netlists in ngspice. `make check` runs all three before `signoff run`.
 
-## 6. Machine
+## 7. Machine
 
-The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and, for the tests, pytest, which `make lib` installs from PyPI.
+The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and NumPy and, for the tests and the model's figures, pytest and matplotlib, which `make lib` installs from PyPI.
