@@ -370,7 +370,7 @@ def net_outflow(net, voltages, attached, temp_c):
     return total
 
 
-def solve(instances, parameters, fixed, vdd, temp_c, where, start=None):
+def solve(instances, parameters, fixed, vdd, temp_c, where):
     """DC voltages of every net not in FIXED, by Gauss-Seidel over per-net bisection.
 
     Each net's outflow rises with its own voltage, so each step solves one
@@ -386,7 +386,7 @@ def solve(instances, parameters, fixed, vdd, temp_c, where, start=None):
     attached = {n: [(i, d) for i, d in devices if n in (i.drain, i.source, i.body)] for n in nets}
     voltages = dict(fixed)
     for net in nets:
-        voltages[net] = (start or {}).get(net, 0.5 * vdd)
+        voltages[net] = 0.5 * vdd
     low, high = -SOLVE_MARGIN, vdd + SOLVE_MARGIN
 
     for sweep in range(1, SOLVE_SWEEPS + 1):
