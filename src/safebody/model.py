@@ -7,6 +7,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from safebody.circuits import NFET, NFET_LVT, PFET, PFET_HVT
+
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
@@ -18,11 +20,6 @@ ON_LIMIT_VT      = 4             # the on device's VDS below this many VT marks 
 SOLVE_TOLERANCE  = 1e-9          # V, node model and closed form
 SOLVE_SWEEPS     = 20000         # Gauss-Seidel sweeps before the node model gives up
 SOLVE_MARGIN     = 0.1           # V, a net's search range beyond the rails
-
-NFET_LVT  = "sky130_fd_pr__nfet_01v8_lvt"
-NFET      = "sky130_fd_pr__nfet_01v8"
-PFET      = "sky130_fd_pr__pfet_01v8"
-PFET_HVT  = "sky130_fd_pr__pfet_01v8_hvt"
 
 
 class ModelError(Exception):
