@@ -61,7 +61,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - The CI budget did not close on 2 cores.
      - medium
      - The budget is written for 2 cores, with characterisation held by its grid and by one deck per cell and corner.
-     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took 13.22 minutes on 2 cores against the budget's 57, with characterisation at 1.80 against 16, the history and path benches at 5.06 against 8, the block's netlist, routing and GDS at 0.24 against 6, and signoff at 2.00 against 20.
+     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took 11.12 minutes on 2 cores against the budget's 57, with characterisation at 1.40 against 16, the history and path benches at 3.28 against 8, the block's netlist, routing and GDS at 0.15 against 6, and signoff, with the bbg and thesis benches, at 1.17 against 20. Install and unit tests took 4.05 against their line's 3, over it by 1.05, and the model's fit, 0.97, has no line of its own.
    * - R8
      - At the 12.0 um minimum of the keep-outs the pocket holds no transistor.
      - medium
@@ -557,7 +557,7 @@ The probe's two-stage history figures match the delay at the shortest interval. 
 5.7 CI time
 -----------
 
-``.ci/run`` on a fresh clone of the commit "Commit the placement cases that .gitignore hid, and the CI tool list in its test", with an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 is not part of CI; its test is. netlist, route and stream build the comparator block, and history, timing and path time it.
+``.ci/run`` on a fresh clone of the commit "Model datasheet with its generated tables and figures, README section on the model, review findings M1 to M4; the model's pending rows leave the list", with a copy of shared/ beside it, an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 and ``make model-doc`` are not part of CI; their tests are. netlist, route and stream build the comparator block, history, timing and path time it, and fit fits the body-bias model. The bbg and thesis benches run inside signoff.
 
 .. list-table::
    :header-rows: 1
@@ -565,31 +565,33 @@ The probe's two-stage history figures match the delay at the shortest interval. 
    * - Step
      - Minutes
    * - install
-     - 0.33
+     - 0.38
    * - cells
-     - 0.07
+     - 0.05
    * - extract
-     - 0.07
+     - 0.05
    * - char
-     - 1.80
+     - 1.40
+   * - fit
+     - 0.97
    * - test
-     - 3.63
+     - 3.67
    * - netlist
      - 0.02
    * - route
-     - 0.17
+     - 0.10
    * - stream
-     - 0.05
+     - 0.03
    * - history
-     - 1.93
+     - 1.28
    * - timing
-     - 0.02
+     - 0.00
    * - path
-     - 3.13
-   * - signoff
      - 2.00
+   * - signoff
+     - 1.17
    * - all
-     - 13.22
+     - 11.12
 
 5.8 Characterisation
 --------------------
@@ -655,7 +657,7 @@ The tolerances of finding E1 were chosen on xor2_1 at ss_m40C, 160 ns and 6 fF, 
 5.9 History
 -----------
 
-``signoff run signoff/safebody.toml`` ran the history bench at both corners, with the input slew and load of each corner's second grid point (8 ns and 14 fF at tt_027C, 640 ns and 14 fF at ss_m40C). The following table gives, for each cell, its greatest ratio of worst-history delay to the static twin's delay over its arcs from that run, and its late derates for a rising and a falling input as ``make history`` wrote them to ``build/history/derate_CORNER.tcl`` in the run of section 5.7. OpenSTA applies a derate by the arc's input edge (finding B5).
+``signoff run signoff/safebody.toml`` ran the history bench at both corners, with the input slew and load of each corner's second grid point (8 ns and 14 fF at tt_027C, 640 ns and 14 fF at ss_m40C). The following table gives, for each cell, its greatest ratio of worst-history delay to the static twin's delay over its arcs from that run, and its late derates for a rising and a falling input as ``make history`` wrote them to ``build/history/derate_CORNER.tcl`` in the ``.ci/run`` on a fresh clone of the commit "Commit the placement cases that .gitignore hid, and the CI tool list in its test". OpenSTA applies a derate by the arc's input edge (finding B5).
 
 .. list-table::
    :header-rows: 1
