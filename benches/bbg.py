@@ -73,7 +73,7 @@ def state_label(function, vector):
     return characterise.state_name(function, vector)
 
 
-def deck(cell, function, body, corner, netlist_path):
+def deck(cell, function, ports, body, corner, netlist_path):
     """The operating point of every input state, VB and the outputs echoed."""
     states = characterise.input_states(function)
     lines = [history.header(corner, f"{cell} body levels at {corner.name}"),
@@ -81,8 +81,6 @@ def deck(cell, function, body, corner, netlist_path):
              "VDD VDD 0 {vdd}",
              "VSS VSS 0 0"]
     lines += [f"VIN_{pin} {pin} 0 0" for pin in function.inputs]
-    ports = [line.split()[2:] for line in Path(netlist_path).read_text().splitlines()
-             if line.lower().startswith(".subckt")][0]
     lines += [f"XDUT {' '.join(ports)} {cell}", ".control", "set num_threads=1"]
     for vector in states:
         label = state_label(function, vector)
@@ -145,7 +143,7 @@ def measure_cell(cell, corner, parameters, folder):
     netlist_path = folder / f"{cell}.spice"
     netlist_path.write_text("\n".join(lines) + "\n")
     try:
-        _, instances = model.read_instances(netlist_path.read_text(), cell)
+        ports, instances = model.read_instances(netlist_path.read_text(), cell)
         body = model.body_net(instances, cell)
     except model.ModelError as error:
         raise BenchError(str(error)) from None
@@ -159,7 +157,7 @@ def measure_cell(cell, corner, parameters, folder):
         raise BenchError(f"{where}: {error}") from None
 
     # extracted cell in ngspice
-    text, names = deck(cell, function, body, corner, netlist_path)
+    text, names = deck(cell, function, ports, body, corner, netlist_path)
     try:
         figures = spice.run(text, folder / "op", names)
     except spice.SpiceError as error:
