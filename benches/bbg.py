@@ -57,10 +57,7 @@ def corner_of(argument):
 def parameters_of(corner, path=FIT):
     """The fitted devices of CORNER, which must be fitted at its process and temperature."""
     try:
-        tables = model.read_table(path)
-        if corner.name not in tables:
-            raise BenchError(f"{path} holds no fit of {corner.name}; its corners are {', '.join(tables)}")
-        return tables[corner.name].check(corner.process, corner.temp)
+        return model.fitted(path, corner)
     except model.ModelError as error:
         raise BenchError(str(error)) from None
 

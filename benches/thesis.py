@@ -84,10 +84,7 @@ def predict(corner, netlist, fit=None):
     """
     fit = FIT if fit is None else fit
     try:
-        table = model.read_table(fit)
-        if corner.name not in table:
-            raise BenchError(f"{fit} has no fit of {corner.name}; run make fit")
-        parameters = table[corner.name].check(corner.process, corner.temp)
+        parameters = model.fitted(fit, corner)
         ports, instances = model.read_instances(netlist, INVERTER)
         body = model.body_net(instances, INVERTER)
         where = f"{INVERTER} at {corner.name} and {corner.vdd:g} V"

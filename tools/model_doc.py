@@ -121,19 +121,18 @@ FIT_HEADER = ["Device", "W/L (um)", "Corner", "n", "VTH0 (V)", "eta_D", "eta_B",
 
 
 def read_fit(path, needed=()):
-    """The fitted table as (corner, device) pairs in its order; every NEEDED corner must be in it."""
+    """The fitted table by corner; every NEEDED corner must be in it at its process and temperature."""
     try:
         tables = model.read_table(path)
+        for name in needed:
+            model.fitted(path, fit.CORNERS[name])
     except model.ModelError as error:
         raise DocError(str(error)) from None
-    for name in needed:
-        if name not in tables:
-            raise DocError(f"{path} holds no fit of {name}; its corners are {', '.join(tables)}")
-        corner = fit.CORNERS[name]
-        try:
-            tables[name].check(corner.process, corner.temp)
-        except model.ModelError as error:
-            raise DocError(f"{path}: {error}") from None
+    return tables
+
+
+def pairs(tables):
+    """(corner, device) pairs of the fitted table, in its order."""
     return [(name, device) for name, parameters in tables.items() for device in parameters.devices.values()]
 
 
@@ -373,28 +372,24 @@ def current_panel(corner, size, device, points):
                         limit, tuple(curves))
 
 
-def current_rows(fitted, runs=FIT_RUNS):
+def current_rows(tables, runs=FIT_RUNS):
     """The panels of the current figure, from the sweeps that made the fitted table.
 
     The sweeps are fitted again and must give the table's rows, so the
     markers and the lines come from one run of make fit.
     """
-    tables = {}
-    for name, device in fitted:
-        tables.setdefault(name, []).append(device)
     rows = []
     for name in CURRENT_CORNERS:
         corner = fit.CORNERS[name]
-        devices = {(d.model, round(d.width, 4), round(d.length, 4)): d for d in tables.get(name, [])}
         row = []
         for size in fit.SIZES:
-            device = devices.get((size.model, round(size.width, 4), round(size.length, 4)))
-            if device is None:
-                raise DocError(f"the fitted table has no {size.model} {size.width:g}/{size.length:g} at {name}")
             folder = Path(runs) / name / size.model
             try:
+                device = tables[name].of(size.model, size.width, size.length)
                 points = fit.read_sweep(folder, size, corner)
                 again = fit.fit(points, size, corner, device.junction, device.weff)
+            except model.ModelError as error:
+                raise DocError(str(error)) from None
             except fit.FitError as error:
                 raise DocError(f"{error}; run make fit") from None
             if not same_rows(corner, [again], [device]):
@@ -508,18 +503,18 @@ def generate(fit_path, doc):
     """Every doc file's content, by path, and the number of ngspice runs."""
     run = run_name(ROOT)
     print(f"model-doc: {run}")
-    fitted = read_fit(fit_path, needed=tuple(dict.fromkeys(LEVEL_CORNERS + CURRENT_CORNERS)))
+    tables = read_fit(fit_path, needed=tuple(dict.fromkeys(LEVEL_CORNERS + CURRENT_CORNERS)))
     runs = 0
 
     # fit tables and current figure
-    fit_rst = fit_text(fitted, run)
-    current_png = current_figure(current_rows(fitted), run)
+    fit_rst = fit_text(pairs(tables), run)
+    current_png = current_figure(current_rows(tables), run)
 
     # body levels, one corner after another
     measured = {}
     for name in LEVEL_CORNERS:
         corner = fit.CORNERS[name]
-        parameters = bbg.parameters_of(corner, fit_path)
+        parameters = tables[name]
         measured[name] = measure_levels(corner, parameters, OUTPUT / "levels" / name)
         runs += len(bbg.CELLS)
         print(f"model-doc: levels at {name}")
@@ -533,12 +528,10 @@ def generate(fit_path, doc):
     print(f"model-doc: fitted {len(fit.SIZES)} devices at {len(every)} corners")
 
     # levels over temperature, reusing a levels table whose fit came out alike
-    tables = {}
-    for name, device in fitted:
-        tables.setdefault(name, []).append(device)
     levels = {}
     for corner in every:
-        if corner.name in measured and same_rows(corner, fresh[corner.name].devices.values(), tables[corner.name]):
+        if corner.name in measured and same_rows(corner, fresh[corner.name].devices.values(),
+                                                 tables[corner.name].devices.values()):
             levels[corner.name] = measured[corner.name]
     todo = [corner for corner in every if corner.name not in levels]
     found = spice.run_all([partial(bbg.measure_cell, cell, corner, fresh[corner.name],

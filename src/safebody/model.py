@@ -501,3 +501,12 @@ def read_table(path):
     if len(set(corners)) != len(corners):
         raise ModelError(f"{path}: a corner appears with two processes or temperatures")
     return {name: Parameters(name, process, temp, devices) for (name, process, temp), devices in found.items()}
+
+
+def fitted(path, corner):
+    """The fitted devices of CORNER in the table at PATH, fitted at its process and temperature."""
+    tables = read_table(path)
+    if corner.name not in tables:
+        raise ModelError(f"{path} holds no fit of {corner.name}; its corners are {', '.join(tables)}; "
+                         f"run make fit")
+    return tables[corner.name].check(corner.process, corner.temp)
