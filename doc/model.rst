@@ -280,9 +280,9 @@ The model leaves out the following currents, and says why for each.
    * - Deep nwell to substrate, and ring nwell to substrate
      - Magic extracts no diode for either well, so the extracted simulation carries none. Both junctions are reverse-biased by VB. The diode that "safebody architecture" plans for the junction, levels and history benches is not built yet.
    * - Impact ionisation
-     - At VGS = VDS = 0.5 V and 0.45 V of forward body bias, ngspice gives the logic nfet 0.23 aA at 27 C and 0.57 aA at 125 C, against 0.74 nA and 293 nA in its source junction.
+     - At tt and 125 C, VGS = VDS = 0.5 V and 0.45 V of forward body bias, ngspice gives the logic nfet 0.57 aA of impact-ionisation current against 293 nA in its source junction, in ``tests/test_model.py::test_impact_ionisation_is_a_millionth_of_the_junction_current_at_125c``.
 
-The gate edge of each junction is ngspice's effective width of the instance. BSIM4 takes its own width for junctions, weffCJ, and the two agreed here to 0.02% in the junction current of the logic nfet at tt and 125 C.
+The gate edge of each junction is ngspice's effective width of the instance. BSIM4 takes its own width for junctions, weffCJ. The model's junction current of the logic nfet at tt and 125 C and VBS = 0.35 V, 30.90 nA, lies 0.02% from ngspice's in ``tests/test_model.py::test_junction_current_meets_ngspice_at_125c_within_5_percent``.
 
 7. Verification
 ===============

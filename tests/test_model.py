@@ -206,15 +206,22 @@ def test_saturation_current_scales_with_temperature_as_bsim4_has_it():
 
 
 def junction_deck():
-    """The lvt nfet's source junction at VBS = 0.35 V, its drain tied to its body."""
+    """The lvt nfet's source junction at VBS = 0.35 V, its drain tied to its body; beside it
+    an lvt nfet that is on, VGS = VDS = 0.5 V, with 0.45 V of forward body bias."""
     return spice.header(HOT, title="source junction at 125 C") + "\n".join([
         f"VB b 0 {JUNCTION_VBS}",
         f"X1 b 0 0 b {model.NFET_LVT} w=0.42 l=0.15 ad={SOURCE_AREA} as={SOURCE_AREA} "
+        f"pd={SOURCE_PERIMETER} ps={SOURCE_PERIMETER}",
+        "VON on 0 0.5",
+        "VBON bon 0 0.45",
+        f"X2 on on 0 bon {model.NFET_LVT} w=0.42 l=0.15 ad={SOURCE_AREA} as={SOURCE_AREA} "
         f"pd={SOURCE_PERIMETER} ps={SOURCE_PERIMETER}",
         ".control",
         "set num_threads=1",
         "op",
         f'echo "ibs = $&@m.x1.m{model.NFET_LVT}[ibs]"',
+        f'echo "on_isub = $&@m.x2.m{model.NFET_LVT}[isub]"',
+        f'echo "on_ibs = $&@m.x2.m{model.NFET_LVT}[ibs]"',
         ".endc",
         ".end",
     ]) + "\n"
@@ -227,17 +234,24 @@ def hot_junction(tmp_path_factory):
     folder = tmp_path_factory.mktemp("junction")
     with ThreadPoolExecutor(max_workers=allowed_workers(2)) as pool:
         table = pool.submit(fitted_table, [HOT], folder / "fit", fit.SIZES[:1])
-        figures = pool.submit(spice.run, junction_deck(), folder / "op", ("ibs",))
-        return table.result()[HOT.name].check(HOT.process, HOT.temp), figures.result()["ibs"]
+        figures = pool.submit(spice.run, junction_deck(), folder / "op", ("ibs", "on_isub", "on_ibs"))
+        return table.result()[HOT.name].check(HOT.process, HOT.temp), figures.result()
 
 
 # runs ngspice
 def test_junction_current_meets_ngspice_at_125c_within_5_percent(hot_junction):
-    parameters, simulated = hot_junction
+    parameters, figures = hot_junction
     device = parameters.of(model.NFET_LVT, 0.42, 0.15)
     current = model.junction_current(device.junction, SOURCE_AREA, SOURCE_PERIMETER, device.weff, JUNCTION_VBS,
                                      HOT.temp)
-    assert current == pytest.approx(simulated, rel=0.05), (current, simulated)
+    assert current == pytest.approx(figures["ibs"], rel=0.05), (current, figures["ibs"])
+
+
+# runs ngspice
+def test_impact_ionisation_is_a_millionth_of_the_junction_current_at_125c(hot_junction):
+    """The node model carries no impact-ionisation current into the body."""
+    _, figures = hot_junction
+    assert 0 <= figures["on_isub"] < 1e-6 * figures["on_ibs"], (figures["on_isub"], figures["on_ibs"])
 
 
 # ------------------------------------------------------------------------------
