@@ -219,7 +219,7 @@ The body-bias model found four more, entered with the prefix M. Its figures are 
      - Fix
      - Covered by
    * - M1
-     - The closed form, which balances the BBG's two devices alone the way the thesis derives equation 2.5, puts VH within a few microvolts of VDD at every corner. The off nfet_01v8 of 1 um carries about a millionth of the on pfet's current, so only the on device's factor 1 - exp(-VDS/VT) balances them. The extracted cells' VH lies 98 mV lower at tt_027C and 109 mV lower at ss_m40C, because the logic nfets' source junctions, forward-biased by VH, carry far more than the BBG's off device. Equation 2.5's own form, with both factors taken as 1, gives 1.46 V at tt_027C, beyond the supply.
+     - The closed form, which balances the BBG's two devices alone the way the thesis derives equation 2.5, puts VH within 50 uV of VDD at every corner. The off nfet_01v8 of 1 um carries 1.2e-4 of the on pfet's current at tt_027C and 1.4e-3 at ss_m40C, so only the on device's factor 1 - exp(-VDS/VT) balances them, at a VDS of 3.0 uV and 28.6 uV (section 5.10). The extracted cells' VH lies 98 mV lower at tt_027C and 109 mV lower at ss_m40C, because the logic nfets' source junctions, forward-biased by VH, carry far more than the BBG's off device. Equation 2.5's own form, with both factors taken as 1, gives 1.46 V with the tt_027C fit, beyond the supply.
      - medium
      - None to the closed form, which is the specification's stretch figure. The node model adds every junction on VB and every net of the logic. It meets the binding rows with 8.7 mV at worst at tt_027C and ss_m40C, and stays within 27 mV at tt and ss at 125 C. The stretch row bbg_closed_high stands in ``signoff/pending`` as a true miss. The closed form's VL meets bbg_closed_low at both corners (22.8 and 0.6 mV).
      - ``benches/bbg.py`` prints both figures at each corner. ``tests/test_model.py`` holds the closed form to a fixed-point solution and equation 2.5's form to a hand calculation.
@@ -693,4 +693,4 @@ inv_1's output fall at ss_m40C decides the history row, 9,307 ns right after ful
 5.10 Body-bias model
 --------------------
 
-The figures of findings M1, M3 and M4 come from runs on commit 973126a, from the project's root, after ``make lib``. The body levels are those of "safebody body-bias model", section 4.3, printed by ``PYTHONPATH=src .venv/bin/python benches/bbg.py --corner CORNER`` at tt_027C, ss_m40C, tt_125C and ss_125C. The delay ratios are those of its section 5.2, printed by ``PYTHONPATH=src .venv/bin/python benches/thesis.py --corner tt_027C --vdd 0.4``. The fit's RMS errors are those of its section 3, written by ``PYTHONPATH=src .venv/bin/python -m safebody.cli fit``, and they range from 0.149 to 0.757 in ln(I), the greatest for pfet_01v8 at ss_m40C. The averages of finding M3 are over the weak-inversion points of the tt_027C sweep of nfet_01v8_lvt at each body bias, against the fitted table.
+The figures of findings M1, M3 and M4 come from runs on commit 973126a, from the project's root, after ``make lib``. The body levels are those of "safebody body-bias model", section 4.3, printed by ``PYTHONPATH=src .venv/bin/python benches/bbg.py --corner CORNER`` at tt_027C, ss_m40C, tt_125C and ss_125C. The delay ratios are those of its section 5.2, printed by ``PYTHONPATH=src .venv/bin/python benches/thesis.py --corner tt_027C --vdd 0.4``. The closed form's on-device VDS is the bench's printed column at each corner, and the factor 1 - exp(-VDS/VT) at that VDS gives the current ratios of finding M1. The fit's RMS errors are those of its section 3, written by ``PYTHONPATH=src .venv/bin/python -m safebody.cli fit``, and they range from 0.149 to 0.757 in ln(I), the greatest for pfet_01v8 at ss_m40C. The averages of finding M3 are over the weak-inversion points of the tt_027C sweep of nfet_01v8_lvt at each body bias, against the fitted table.

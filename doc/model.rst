@@ -151,7 +151,7 @@ Each balance rises with its level, so it is solved by bisection to 1 nV. With bo
 
    V_H = \frac{\ln(\beta_P / \beta_N) + (V_{DD} - V_{TH0,P}) / (n_P V_T) + V_{TH0,N} / (n_N V_T) + a_P V_{DD}}{a_P + a_N}
 
-That form gives 1.46 V at tt_027C, beyond the supply, because the off nfet_01v8 of 1 um carries about a millionth of the on pfet's current. With the on device's factor kept, VH lies within a few microvolts of VDD and VL within a few microvolts of VSS at every corner. The on device's VDS is then far below 4 VT, and the bench marks every level so.
+With the tt_027C fit that form gives 1.46 V, beyond the supply, because the off nfet_01v8 of 1 um carries far less current than the on pfet. With the on device's factor kept, the balance holds only where that factor is small. In the runs of section 4.3 the on device's VDS was at most 47 uV for VH and 36 uV for VL over the four corners, far below 4 VT, and the bench marks every level so.
 
 4.2 Node model
 --------------
