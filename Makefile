@@ -36,11 +36,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: $(VENV)/installed
-	$(TIMED) cells sh -c '$(SAFEBODY) gen inv --drive 1 --out $(CELLS_DIR) && \
-	    $(SAFEBODY) gen xor2 --drive 1 --out $(CELLS_DIR) && \
-	    $(SAFEBODY) gen xnor2 --drive 1 --out $(CELLS_DIR) && \
-	    $(SAFEBODY) gen gt1 --drive 1 --out $(CELLS_DIR) && \
-	    $(SAFEBODY) gen tap --out $(CELLS_DIR)'
+	$(TIMED) cells sh -c '$(SAFEBODY) gen inv --drive 1 --corners none --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen xor2 --drive 1 --corners none --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen xnor2 --drive 1 --corners none --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen gt1 --drive 1 --corners none --out $(CELLS_DIR) && \
+	    $(SAFEBODY) gen tap --corners none --out $(CELLS_DIR)'
 
 # The netlists that signoff's own checks simulate, and characterisation
 extracted: cells
@@ -68,7 +68,7 @@ views: lib
 	cp $(CELLS_DIR)/*.lef lef/
 	cp $(CELLS_DIR)/*.cdl cdl/
 	cp $(CELLS_DIR)/*.v verilog/
-	cp $(LIB_DIR)/*.lib $(LIB_DIR)/*.body.csv lib/
+	cp $(LIB_DIR)/*.lib $(LIB_DIR)/*.body.csv $(LIB_DIR)/*.checks.csv lib/
 	cp $(MODEL_DIR)/fit.csv doc/model/
 
 # ------------------------------------------------------------------------------

@@ -23,7 +23,7 @@ from pathlib import Path
 
 from safebody import characterise, functions, spice
 from safebody.characterise import CharacteriseError
-from safebody.views.liberty import read_tables
+from safebody.views.liberty import read_indices, read_tables
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -446,30 +446,29 @@ def derates(results):
 
 
 LIBERTY_TABLE = {"rise": "cell_rise", "fall": "cell_fall"}
-TEMPLATE = re.compile(r"lu_table_template\s*\(\s*delay_template\s*\)\s*\{[^}]*?index_1\s*\(\s*\"([^\"]*)\"\s*\)"
-                      r"[^}]*?index_2\s*\(\s*\"([^\"]*)\"\s*\)")
 
 
 def liberty_delay(path, cell, arc, corner):
-    """The settled Liberty delay of ARC at the bench's grid point, in s."""
+    """The settled Liberty delay of ARC at the bench's grid point, in s.
+
+    A cell may have load points of its own, so the point is found by its
+    slew and load in that cell's template.
+    """
     where = f"{cell} arc {arc.label} at {corner.name}"
     path = Path(path)
     try:
         tables = read_tables(path)
+        indices = read_indices(path).get(cell)
     except ValueError as error:
         raise BenchError(f"{where}: {error}") from None
-    template = TEMPLATE.search(path.read_text())
     slew, load = grid_point(corner)
-    try:
-        indices = [[float(v) for v in template.group(n).split(",")] for n in (1, 2)] if template else None
-    except ValueError:
-        indices = None
     if not indices:
-        raise BenchError(f"{where}: {path} has no readable delay_template indices")
-    s, l = POINT
-    if len(indices[0]) <= s or len(indices[1]) <= l or \
-            not math.isclose(indices[0][s], slew) or not math.isclose(indices[1][l], load):
-        raise BenchError(f"{where}: {path}'s grid point {POINT} is not {slew:g} ns and {load:g} fF")
+        raise BenchError(f"{where}: {path} gives {cell} no readable delay template")
+    found = [[i for i, value in enumerate(index) if math.isclose(value, wanted)]
+             for index, wanted in zip(indices, (slew, load))]
+    if not found[0] or not found[1]:
+        raise BenchError(f"{where}: {path}'s indices for {cell} hold no grid point at {slew:g} ns and {load:g} fF")
+    s, l = found[0][0], found[1][0]
     group = tables.get((cell, arc.output, arc.pin, arc.when))
     if group is None:
         raise BenchError(f"{where}: {path} has no timing group of {arc.pin} to {arc.output} "
@@ -478,7 +477,8 @@ def liberty_delay(path, cell, arc, corner):
     try:
         value = table[s][l]
     except (TypeError, IndexError):
-        raise BenchError(f"{where}: {path} has no {LIBERTY_TABLE[arc.output_edge]} value at {POINT}") from None
+        raise BenchError(f"{where}: {path} has no {LIBERTY_TABLE[arc.output_edge]} value at "
+                         f"{slew:g} ns and {load:g} fF") from None
     if not value > 0:
         raise BenchError(f"{where}: {path} gives a delay of {value} ns")
     return value * 1e-9

@@ -133,7 +133,7 @@ These findings came up while the cells were built, and each is fixed at its caus
      - The junction bench gives VB a starting guess with ``.nodeset``. The history bench measures its two shortest intervals, to the output's half-supply and full-swing times, from a first run of the rise.
      - ``tests/test_review_benches.py`` and the runs of sections 5.3 and 5.4.
 
-The characterisation of the five central cells found five more, entered with the prefix E.
+The characterisation of the five central cells found nine more, entered with the prefix E.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +155,10 @@ The characterisation of the five central cells found five more, entered with the
      - ``step_ns = 8000000`` in the configuration's [library], and the characteriser's windows are as long. On 2 cores, signoff's logic and arcs checks took 20.7 s against 18.5 s with 100 us (section 5.8).
      - signoff's arcs check passes every energy at ss_m40C.
    * - E3
-     - Liberty holds the edge part plus the body part of "safebody architecture", section 7. The body part counts every charge that the BBG moves into VB, but part of VB's capacitance lies to VDD and returns its charge to VDD, and the logic's junction leakage moves with VB while it settles. At tt_027C, 2 ns and 7 fF, inv_1's rise plus fall reads 3.10 fJ in Liberty against 1.81 fJ of net supply energy less the final state's leakage in signoff's arcs check, and xor2_1 and xnor2_1 read 8.73 and 8.68 fJ against 6.10 and 5.95 fJ. At ss_m40C every cell lies within the factor of 1.35 that the check allows.
+     - Liberty held the edge part plus the body part of the plan's first section 7. The body part counted every charge that the BBG moves into VB, but part of VB's capacitance lies to VDD and returns its charge to VDD, and the logic's junction leakage moves with VB while it settles. At tt_027C, 2 ns and 7 fF, inv_1's rise plus fall read 3.10 fJ in Liberty against 1.81 fJ of net supply energy less the final state's leakage in signoff's arcs check, and xor2_1 and xnor2_1 read 8.73 and 8.68 fJ against 6.10 and 5.95 fJ.
      - medium
-     - None within the plan, whose definition the characteriser keeps. A body part taken from the supply's net charge while VB settles would agree with signoff, and is a change of the plan's section 7.
-     - Listed as the three ``safebody:arcs:*/tt_027C/energy/Y`` rows of ``signoff/pending``.
+     - The plan's section 7 now defines the energy as the supplies deliver it, and the characteriser measures it so: VDD's net charge after the edge times VDD, less the final leakage, the mean of the window's last 5%, over the same span, less the load's charge where VDD charges it, integrated until the rest of the window moves it by less than 1%. The BBG's charge into VB is reported apart, in the body report's bbg_fj column. inv_1, xor2_1 and xnor2_1 now read 1.81, 6.05 and 5.93 fJ against signoff's 1.811, 6.099 and 5.954 fJ (section 5.11).
+     - signoff's arcs check passes every energy at both corners. ``tests/test_liberty_accuracy.py`` holds one energy to a second simulation with tenfold tighter tolerances over the whole window, the body part and the BBG's charge to hand calculations. ``tests/test_characterise.py`` refuses an energy still moving at the window's end, a final leakage 1.01% of the energy off the operating point's, either way, and a missing supply column.
    * - E4
      - signoff's arcs check failed inv_1's output rise slew at tt_027C, 512 ns and 7 fF, with 246.8 ns against the table's 224.8 ns. signoff's own trial deck, run again by hand, gives 246.8 ns with the reltol of 1e-3 that it sets, and 224.7 ns when only that is made 1e-5. The same circuit from its operating point with steps of at most 1 ns gives 224.7 ns.
      - low
@@ -169,6 +169,26 @@ The characterisation of the five central cells found five more, entered with the
      - low
      - A pull-up's id counts as its current from VDD into VB in either naming.
      - ``tests/test_library_views.py::test_pull_up_named_either_way_gives_the_same_body_part``.
+   * - E6
+     - The characteriser took each operating point's supply current from ngspice's echo, which keeps six digits. xnor2_1's B rise to Y fall when !A, at tt_027C, 8 ns and 7 fF, has an energy of 0.045 fJ that converges only after 932 us, and over that span the echo's rounding of its 9.74 nA leakage moved the energy by 1.5%, so the run was refused.
+     - low
+     - The deck prints each operating-point figure with ``print`` after ``set numdgt=15``.
+     - ``make liberty`` characterises every arc of the five cells with no refusal (section 5.11).
+   * - E7
+     - The bend search first took every bend for a kink between the straight piece left of its interval and the one right of it. inv_1's output fall slew at ss_m40C and 160 ns does not kink but grows smoothly from 1342 ns at 28 fF to 13,900 ns at 56 fF, and its delay grows from 1126 ns at 56 fF to 4864 ns at 112 fF. Bisection against the two pieces then drove its bracket to one end of the interval and put loads at 27.56 and 44.66 fF beside 28 and 46.38 fF, where they gained nothing, and the interpolated slew at 3236 ns and 52.67 fF, 10,352 ns, lay 8.0% above the 9581 ns of a simulation of the extracted cell.
+     - medium
+     - A probe that follows neither piece lies in the curve's knee and is taken as the bend, and a bracket that never leaves one end of its interval takes the interval's midpoint. inv_1's loads at ss_m40C are now 7, 14, 21, 28, 42, 49, 56, 64.75, 78.04 and 112 fF, and the interpolation at 3236 ns and 52.67 fF lies 2.5% above its simulation. Three midpoints of inv_1 still miss with the template full.
+     - ``tests/test_bends.py`` finds a made-up kink within a sixteenth of its interval, adds no load to a straight table, takes a knee and a midpoint as its rules say, and lists what misses once a template is full. ``tests/test_liberty_accuracy.py`` holds the interpolation at 3236 ns and 52.67 fF to a simulation of the extracted cell within 5%. The three misses stand in ``signoff/pending`` as ``plan:bend:safebody__inv_1/ss_m40C``.
+   * - E8
+     - B's charge over swing in xor2_1 and xnor2_1 at ss_m40C is 2.76 and 2.85 fF with A in one state and 5.50 and 5.46 fF with A in the other, ratios of 1.99 and 1.92. No single capacitance lies within a factor of 1.35 of both states when the states differ by more than 1.35 squared, 1.82.
+     - low
+     - None in the cells. Liberty gives the geometric mean of the extreme states, 1.41 and 1.39 from each.
+     - ``lib/safebody_ss_m40C.checks.csv`` gives each pin's factor, and the two misses stand in ``signoff/pending``. ``tests/test_characterise.py`` takes the geometric mean with the states in either order and marks a spread just past 1.35 squared as unmet.
+   * - E9
+     - Once a cell has load points of its own, index 1 of its loads need not be 14 fF. The history bench read the Liberty delay at index 1 of the library's shared template, which at tt_027C would have given inv_1's delay at 12.04 fF as the settled delay at 14 fF.
+     - medium
+     - The history bench and the Verilog writer find the grid point by its slew and load in the cell's own template.
+     - ``tests/test_history.py::test_liberty_delay_of_a_cell_with_load_points_of_its_own`` and ``tests/test_library_views.py::test_specify_rows_follow_the_timing_groups``.
 
 The comparator block found five more, entered with the prefix B.
 

@@ -47,6 +47,30 @@ library (safebody_tt_027C) {
     index_1 ("2, 8, 32, 128, 512");
     index_2 ("7, 14, 28, 56, 112");
   }
+  lu_table_template (safebody__inv_1_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("2, 8, 32, 128, 512");
+    index_2 ("7, 12.04, 14, 28, 56, 64.75, 78.04, 89.72, 112");
+  }
+  power_lut_template (safebody__inv_1_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("2, 8, 32, 128, 512");
+    index_2 ("7, 12.04, 14, 28, 56, 64.75, 78.04, 89.72, 112");
+  }
+  lu_table_template (safebody__gt1_1_delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("2, 8, 32, 128, 512");
+    index_2 ("7, 14, 28, 56, 71.75, 112");
+  }
+  power_lut_template (safebody__gt1_1_energy) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("2, 8, 32, 128, 512");
+    index_2 ("7, 14, 28, 56, 71.75, 112");
+  }
 
   cell (safebody__inv_1) {
     area : 150.1440;
@@ -57,7 +81,7 @@ library (safebody_tt_027C) {
     }
     leakage_power () {
       when : "A";
-      value : 2.55403;
+      value : 2.55402;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -69,9 +93,9 @@ library (safebody_tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 7.32335;
-      rise_capacitance : 7.32428;
-      fall_capacitance : 7.32242;
+      capacitance : 7.32332;
+      rise_capacitance : 7.3242;
+      fall_capacitance : 7.32244;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -85,61 +109,61 @@ library (safebody_tt_027C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template) {
+        cell_rise (safebody__inv_1_delay) {
           values ( \
-            "3.39938, 5.38481, 9.67402, 19.5094, 44.2327", \
-            "6.105, 8.13913, 12.5374, 22.5954, 47.769", \
-            "15.6561, 19.0509, 23.829, 34.5436, 61.1223", \
-            "33.7276, 47.7568, 63.3178, 80.2592, 109.77", \
-            "24.8386, 79.7003, 142.859, 211.248, 284.553" \
+            "3.39938, 4.8182, 5.38481, 9.67402, 19.5094, 22.9313, 28.4304, 33.5793, 44.2327", \
+            "6.105, 7.55631, 8.13913, 12.5374, 22.5954, 26.0825, 31.6883, 36.9308, 47.769", \
+            "15.6561, 18.2675, 19.0509, 23.829, 34.5436, 38.2395, 44.1635, 49.7063, 61.1223", \
+            "33.7276, 44.5561, 47.7568, 63.3178, 80.2592, 84.3903, 90.9882, 97.1373, 109.77", \
+            "24.8386, 66.9671, 79.7003, 142.859, 211.248, 226.064, 245.534, 260.389, 284.553" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (safebody__inv_1_delay) {
           values ( \
-            "7.54541, 12.5953, 23.2203, 46.8806, 106.386", \
-            "10.5259, 15.6001, 26.284, 50.0405, 109.767", \
-            "22.4788, 27.6273, 38.4744, 62.6131, 123.474", \
-            "65.5602, 75.1223, 87.1082, 112.311, 176.46", \
-            "181.685, 218.693, 260.853, 307.683, 379.328" \
+            "7.54541, 11.1594, 12.5953, 23.2203, 46.8806, 54.9923, 68.0838, 80.3495, 106.386", \
+            "10.5259, 14.1582, 15.6001, 26.284, 50.0405, 58.1814, 71.3313, 83.6851, 109.767", \
+            "22.4788, 26.1644, 27.6273, 38.4744, 62.6131, 70.8889, 84.2177, 96.8391, 123.474", \
+            "65.5602, 72.9433, 75.1223, 87.1082, 112.311, 121.019, 135.051, 148.295, 176.46", \
+            "181.685, 210.159, 218.693, 260.853, 307.683, 318.225, 333.615, 348.161, 379.328" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (safebody__inv_1_delay) {
           values ( \
-            "5.28383, 10.1219, 21.3764, 50.3544, 138.814", \
-            "5.98876, 10.608, 21.9361, 51.4775, 141.301", \
-            "14.5559, 17.3763, 27.0229, 55.9248, 148.881", \
-            "60.5558, 63.2224, 66.3442, 87.1503, 177.354", \
-            "224.828, 246.984, 263.64, 276.927, 329.03" \
+            "5.28383, 8.71408, 10.1219, 21.3764, 50.3544, 61.3165, 79.8767, 98.1807, 138.814", \
+            "5.98876, 9.23765, 10.608, 21.9361, 51.4775, 62.596, 81.423, 100.023, 141.301", \
+            "14.5559, 16.3943, 17.3763, 27.0229, 55.9248, 67.2769, 86.6513, 105.915, 148.881", \
+            "60.5558, 62.6929, 63.2224, 66.3442, 87.1503, 97.2753, 115.442, 134.17, 177.354", \
+            "224.828, 242.629, 246.984, 263.64, 276.927, 279.963, 287.134, 297.881, 329.03" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (safebody__inv_1_delay) {
           values ( \
-            "12.2759, 23.1718, 47.8091, 112.453, 410.447", \
-            "12.3349, 23.2807, 48.0328, 113.014, 414.124", \
-            "14.1173, 24.22, 48.8463, 115.138, 427.732", \
-            "38.0273, 42.5281, 61.4194, 125.018, 468.314", \
-            "152.401, 159.703, 168.189, 209.062, 579.258" \
+            "12.2759, 20.0324, 23.1718, 47.8091, 112.453, 138.79, 187.415, 242.436, 410.447", \
+            "12.3349, 20.1262, 23.2807, 48.0328, 113.014, 139.549, 188.492, 244.034, 414.124", \
+            "14.1173, 21.2172, 24.22, 48.8463, 115.138, 142.32, 192.665, 250.13, 427.732", \
+            "38.0273, 40.7885, 42.5281, 61.4194, 125.018, 153.111, 206.492, 269.346, 468.314", \
+            "152.401, 158.077, 159.703, 168.189, 209.062, 234.618, 288.154, 357.847, 579.258" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_template) {
+        rise_power (safebody__inv_1_energy) {
           values ( \
-            "3.13617, 3.11251, 3.05516, 2.92676, 2.67544", \
-            "3.11745, 3.09141, 3.03667, 2.90307, 2.65712", \
-            "3.04025, 3.01138, 2.95079, 2.82198, 2.57536", \
-            "2.71325, 2.70833, 2.65156, 2.51084, 2.27058", \
-            "2.04358, 1.9637, 1.86099, 1.72201, 1.44857" \
+            "2.38527, 2.3894, 2.38906, 2.38422, 2.37756, 2.37243, 2.37244, 2.36598, 2.36102", \
+            "2.38365, 2.38304, 2.38691, 2.38299, 2.37777, 2.37359, 2.36645, 2.36444, 2.36049", \
+            "2.37872, 2.37836, 2.37736, 2.37014, 2.36885, 2.36237, 2.36324, 2.35497, 2.34949", \
+            "2.35759, 2.35927, 2.35722, 2.35526, 2.34799, 2.34088, 2.33774, 2.33434, 2.32657", \
+            "2.38436, 2.36321, 2.3572, 2.3405, 2.3271, 2.3179, 2.31397, 2.30813, 2.29677" \
           );
         }
-        fall_power (energy_template) {
+        fall_power (safebody__inv_1_energy) {
           values ( \
-            "-0.0409292, -0.0196449, 0.0258732, 0.146144, 0.370817", \
-            "-0.0414413, -0.0190934, 0.0269601, 0.147689, 0.370765", \
-            "-0.0427877, -0.0177572, 0.0306908, 0.155634, 0.370875", \
-            "-0.0411076, -0.0122445, 0.0412493, 0.17556, 0.371646", \
-            "0.0295072, 0.0383757, 0.0807601, 0.225824, 0.383276" \
+            "-0.575149, -0.573932, -0.573846, -0.571799, -0.568014, -0.567608, -0.567143, -0.568758, -0.578901", \
+            "-0.591832, -0.590239, -0.590229, -0.587655, -0.583519, -0.582685, -0.582437, -0.584112, -0.594293", \
+            "-0.658965, -0.655348, -0.65414, -0.650062, -0.645878, -0.644884, -0.643959, -0.645849, -0.656691", \
+            "-0.92251, -0.916168, -0.914102, -0.90678, -0.899408, -0.898263, -0.898199, -0.900801, -0.915147", \
+            "-1.95472, -1.95504, -1.95425, -1.95209, -1.94833, -1.9454, -1.94784, -1.95205, -1.96648" \
           );
         }
       }
@@ -163,7 +187,7 @@ library (safebody_tt_027C) {
     }
     leakage_power () {
       when : "A&B";
-      value : 5.05375;
+      value : 5.05374;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -175,17 +199,17 @@ library (safebody_tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.21452;
-      rise_capacitance : 4.21572;
-      fall_capacitance : 4.21331;
+      capacitance : 4.17826;
+      rise_capacitance : 4.17965;
+      fall_capacitance : 4.17722;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (B) {
       direction : input;
-      capacitance : 4.39917;
-      rise_capacitance : 4.40017;
-      fall_capacitance : 4.39817;
+      capacitance : 4.23875;
+      rise_capacitance : 4.24034;
+      fall_capacitance : 4.23815;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -242,20 +266,20 @@ library (safebody_tt_027C) {
         when : "!B";
         rise_power (energy_template) {
           values ( \
-            "5.13386, 5.14932, 5.12658, 5.00089, 4.67706", \
-            "5.06918, 5.08656, 5.06345, 4.93498, 4.61422", \
-            "4.98779, 5.00211, 4.97973, 4.85275, 4.53303", \
-            "4.88851, 4.90444, 4.88134, 4.7634, 4.43474", \
-            "4.57748, 4.58346, 4.55525, 4.42558, 4.0975" \
+            "5.02549, 5.02556, 5.03019, 5.0532, 5.04485", \
+            "4.97578, 4.97965, 4.98783, 4.99961, 4.9899", \
+            "5.0031, 4.98905, 4.99613, 5.00879, 5.00044", \
+            "5.35976, 5.35095, 5.35432, 5.37337, 5.36568", \
+            "6.97144, 6.94365, 6.94928, 6.94139, 6.94687" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "2.96459, 3.11986, 3.33454, 3.70347, 4.58526", \
-            "2.94866, 3.10619, 3.32091, 3.68907, 4.57439", \
-            "2.92605, 3.08441, 3.29596, 3.66596, 4.53539", \
-            "2.93803, 3.09225, 3.30517, 3.67667, 4.55866", \
-            "3.17032, 3.31633, 3.53082, 3.90456, 4.80347" \
+            "1.26955, 1.28395, 1.29541, 1.30389, 1.31514", \
+            "1.22913, 1.24331, 1.25484, 1.2635, 1.27397", \
+            "1.096, 1.11094, 1.12326, 1.13185, 1.14242", \
+            "0.668394, 0.681024, 0.693051, 0.704792, 0.717328", \
+            "-0.896316, -0.887472, -0.87648, -0.862949, -0.845962" \
           );
         }
       }
@@ -306,20 +330,20 @@ library (safebody_tt_027C) {
         when : "B";
         rise_power (energy_template) {
           values ( \
-            "6.09734, 6.09047, 6.05043, 5.92818, 5.6252", \
-            "6.10734, 6.0982, 6.06529, 5.93135, 5.63152", \
-            "6.01344, 6.0064, 5.96485, 5.84196, 5.53469", \
-            "5.87095, 5.86423, 5.8268, 5.70467, 5.40054", \
-            "5.70184, 5.71526, 5.68389, 5.56604, 5.27295" \
+            "6.73718, 6.73266, 6.73892, 6.74486, 6.73877", \
+            "6.80074, 6.78732, 6.78176, 6.78412, 6.79346", \
+            "6.79306, 6.77045, 6.77704, 6.78005, 6.76434", \
+            "7.0046, 6.99305, 6.99279, 6.99479, 6.99107", \
+            "7.94121, 7.93361, 7.92989, 7.9454, 7.93317" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "2.62889, 2.76953, 2.94868, 3.24115, 3.92157", \
-            "2.68936, 2.83241, 3.01378, 3.30291, 3.99085", \
-            "2.72655, 2.872, 3.04988, 3.34179, 4.02643", \
-            "2.76055, 2.9043, 3.08644, 3.37544, 4.06105", \
-            "2.99908, 3.1413, 3.31961, 3.61391, 4.29601" \
+            "-0.691374, -0.679078, -0.664809, -0.650413, -0.633367", \
+            "-0.684093, -0.671396, -0.657147, -0.642721, -0.626074", \
+            "-0.792799, -0.779593, -0.765537, -0.751118, -0.734206", \
+            "-1.28435, -1.27049, -1.25644, -1.2429, -1.2271", \
+            "-2.90804, -2.89471, -2.87988, -2.8657, -2.85038" \
           );
         }
       }
@@ -370,20 +394,20 @@ library (safebody_tt_027C) {
         when : "!A";
         rise_power (energy_template) {
           values ( \
-            "5.19473, 5.20644, 5.18484, 5.07819, 4.78451", \
-            "5.13808, 5.14941, 5.13289, 5.02381, 4.72419", \
-            "5.06885, 5.08156, 5.06181, 4.95186, 4.65929", \
-            "4.95578, 4.96502, 4.94525, 4.83798, 4.55077", \
-            "4.57041, 4.57449, 4.54788, 4.43587, 4.14093" \
+            "5.80701, 5.80293, 5.80034, 5.80805, 5.79967", \
+            "5.77404, 5.76953, 5.78311, 5.78596, 5.77404", \
+            "5.81952, 5.81917, 5.82193, 5.81659, 5.81295", \
+            "6.18656, 6.1773, 6.1783, 6.17703, 6.18291", \
+            "7.77567, 7.76349, 7.73687, 7.74425, 7.73704" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "3.47238, 3.63557, 3.85851, 4.23248, 5.09565", \
-            "3.45891, 3.61874, 3.84427, 4.21628, 5.07881", \
-            "3.43598, 3.60054, 3.82574, 4.19776, 5.05276", \
-            "3.45732, 3.62103, 3.84084, 4.21695, 5.07187", \
-            "3.67679, 3.83162, 4.05077, 4.42386, 5.28196" \
+            "1.53126, 1.54593, 1.56227, 1.57666, 1.59228", \
+            "1.48768, 1.50213, 1.51849, 1.53341, 1.54897", \
+            "1.35272, 1.36684, 1.38459, 1.39986, 1.41573", \
+            "0.907305, 0.920408, 0.936986, 0.953027, 0.969472", \
+            "-0.715013, -0.706455, -0.694311, -0.678928, -0.658377" \
           );
         }
       }
@@ -434,20 +458,20 @@ library (safebody_tt_027C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "6.14324, 6.14307, 6.09871, 5.96097, 5.62168", \
-            "6.14286, 6.13488, 6.09312, 5.95275, 5.61914", \
-            "6.07319, 6.06554, 6.0221, 5.8804, 5.53566", \
-            "5.96824, 5.96543, 5.92208, 5.78313, 5.43986", \
-            "5.80647, 5.83177, 5.80591, 5.65965, 5.33335" \
+            "6.11893, 6.13121, 6.11711, 6.1282, 6.12906", \
+            "6.15023, 6.13536, 6.13718, 6.1643, 6.15364", \
+            "6.19277, 6.17169, 6.17257, 6.19745, 6.18295", \
+            "6.47739, 6.47917, 6.47621, 6.47816, 6.45517", \
+            "7.50931, 7.50736, 7.49468, 7.50486, 7.50343" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "2.26157, 2.39878, 2.57197, 2.86446, 3.56398", \
-            "2.26766, 2.40483, 2.57739, 2.86997, 3.57209", \
-            "2.2533, 2.38964, 2.5629, 2.85626, 3.55779", \
-            "2.27209, 2.40819, 2.57976, 2.87165, 3.58594", \
-            "2.51113, 2.64439, 2.81891, 3.11163, 3.82709" \
+            "-0.917193, -0.904817, -0.892925, -0.882311, -0.868868", \
+            "-0.947437, -0.935736, -0.923495, -0.912436, -0.899069", \
+            "-1.09185, -1.08044, -1.06898, -1.05843, -1.04463", \
+            "-1.58606, -1.57397, -1.56316, -1.55319, -1.54038", \
+            "-3.16006, -3.14834, -3.13784, -3.1272, -3.11441" \
           );
         }
       }
@@ -459,7 +483,7 @@ library (safebody_tt_027C) {
     cell_leakage_power : 2.79692;
     leakage_power () {
       when : "!A&!B";
-      value : 0.700345;
+      value : 0.700344;
     }
     leakage_power () {
       when : "!A&B";
@@ -483,17 +507,17 @@ library (safebody_tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.22268;
-      rise_capacitance : 4.22389;
-      fall_capacitance : 4.22148;
+      capacitance : 4.18675;
+      rise_capacitance : 4.18813;
+      fall_capacitance : 4.18569;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (B) {
       direction : input;
-      capacitance : 4.36025;
-      rise_capacitance : 4.36146;
-      fall_capacitance : 4.35904;
+      capacitance : 4.21937;
+      rise_capacitance : 4.22112;
+      fall_capacitance : 4.21855;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -550,20 +574,20 @@ library (safebody_tt_027C) {
         when : "!B";
         rise_power (energy_template) {
           values ( \
-            "6.08297, 6.06469, 6.01228, 5.85576, 5.50523", \
-            "6.0996, 6.08398, 6.02961, 5.87975, 5.52272", \
-            "6.00749, 5.99461, 5.94117, 5.7834, 5.43316", \
-            "5.86819, 5.85802, 5.80351, 5.65546, 5.29653", \
-            "5.70739, 5.71287, 5.66514, 5.52395, 5.17044" \
+            "6.06117, 6.04597, 6.03822, 6.05195, 6.02785", \
+            "6.11512, 6.1085, 6.09196, 6.0954, 6.08442", \
+            "6.11537, 6.10166, 6.09204, 6.10708, 6.08388", \
+            "6.31989, 6.31058, 6.29777, 6.29991, 6.29299", \
+            "7.22167, 7.2298, 7.22287, 7.22548, 7.20343" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "2.59442, 2.74431, 2.93906, 3.27091, 4.05174", \
-            "2.64942, 2.7979, 2.9981, 3.32533, 4.0953", \
-            "2.68069, 2.83147, 3.02752, 3.35742, 4.14017", \
-            "2.71231, 2.86116, 3.0599, 3.39112, 4.17077", \
-            "2.93931, 3.09181, 3.2897, 3.61845, 4.39637" \
+            "-0.1321, -0.119959, -0.106955, -0.0931287, -0.0768983", \
+            "-0.127696, -0.115208, -0.101922, -0.0883851, -0.0723414", \
+            "-0.23625, -0.223152, -0.209841, -0.196825, -0.180608", \
+            "-0.711051, -0.69834, -0.684913, -0.672, -0.656799", \
+            "-2.27288, -2.25973, -2.24556, -2.23206, -2.21778" \
           );
         }
       }
@@ -614,20 +638,20 @@ library (safebody_tt_027C) {
         when : "B";
         rise_power (energy_template) {
           values ( \
-            "5.1498, 5.17823, 5.17012, 5.07533, 4.8056", \
-            "5.08466, 5.11272, 5.10185, 5.01029, 4.74046", \
-            "5.00119, 5.02477, 5.01804, 4.92086, 4.6579", \
-            "4.90322, 4.93068, 4.92005, 4.83058, 4.56383", \
-            "4.5893, 4.60798, 4.59239, 4.49104, 4.21776" \
+            "5.68726, 5.70727, 5.70797, 5.71724, 5.69944", \
+            "5.63755, 5.65683, 5.64119, 5.66132, 5.64856", \
+            "5.6605, 5.65117, 5.65915, 5.66902, 5.66647", \
+            "6.02675, 6.02964, 6.03657, 6.05465, 6.04806", \
+            "7.72742, 7.71505, 7.70965, 7.6917, 7.71501" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "3.01523, 3.16306, 3.36098, 3.6952, 4.49407", \
-            "3.0008, 3.15053, 3.34639, 3.6817, 4.47992", \
-            "2.97866, 3.12839, 3.32863, 3.66126, 4.45785", \
-            "2.99331, 3.14223, 3.33756, 3.67415, 4.47163", \
-            "3.22675, 3.36998, 3.56792, 3.90537, 4.71475" \
+            "0.737673, 0.752919, 0.76504, 0.77402, 0.786572", \
+            "0.695947, 0.711956, 0.724567, 0.734063, 0.745289", \
+            "0.560431, 0.575809, 0.589937, 0.599256, 0.610959", \
+            "0.118027, 0.131447, 0.144593, 0.156986, 0.170372", \
+            "-1.51695, -1.50881, -1.49717, -1.48137, -1.46351" \
           );
         }
       }
@@ -678,20 +702,20 @@ library (safebody_tt_027C) {
         when : "!A";
         rise_power (energy_template) {
           values ( \
-            "6.3124, 6.29776, 6.25047, 6.10302, 5.73871", \
-            "6.30247, 6.28919, 6.23806, 6.0924, 5.73532", \
-            "6.21998, 6.20392, 6.1553, 6.00741, 5.64114", \
-            "6.08851, 6.07445, 6.02094, 5.873, 5.51771", \
-            "5.93108, 5.92075, 5.87453, 5.72968, 5.37969" \
+            "6.42377, 6.42291, 6.43256, 6.43309, 6.4232", \
+            "6.46801, 6.44078, 6.43, 6.44227, 6.42985", \
+            "6.46466, 6.45479, 6.46325, 6.46231, 6.45608", \
+            "6.71151, 6.7029, 6.6806, 6.67998, 6.6829", \
+            "7.64117, 7.6579, 7.65005, 7.6446, 7.62832" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "2.71995, 2.87071, 3.07537, 3.41381, 4.20547", \
-            "2.72622, 2.88007, 3.08433, 3.42628, 4.21575", \
-            "2.71075, 2.86277, 3.06842, 3.40402, 4.20231", \
-            "2.71681, 2.86963, 3.07286, 3.41482, 4.21019", \
-            "2.94577, 3.09805, 3.30129, 3.63942, 4.43453" \
+            "0.0715355, 0.0838586, 0.0984541, 0.11329, 0.129956", \
+            "0.045159, 0.0576434, 0.0723448, 0.08716, 0.103717", \
+            "-0.0973985, -0.0846558, -0.0700153, -0.0553419, -0.0385564", \
+            "-0.588508, -0.575872, -0.561302, -0.54726, -0.530826", \
+            "-2.14195, -2.12938, -2.11454, -2.10049, -2.0854" \
           );
         }
       }
@@ -742,20 +766,20 @@ library (safebody_tt_027C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "5.15027, 5.17339, 5.16091, 5.06143, 4.78817", \
-            "5.10026, 5.12168, 5.10661, 5.01123, 4.74684", \
-            "5.0265, 5.04995, 5.04106, 4.9463, 4.68004", \
-            "4.94069, 4.9659, 4.95079, 4.86329, 4.58577", \
-            "4.62319, 4.63898, 4.62385, 4.52403, 4.24827" \
+            "5.73659, 5.72581, 5.74062, 5.74004, 5.733", \
+            "5.70129, 5.70353, 5.70724, 5.70908, 5.70756", \
+            "5.75043, 5.75959, 5.76232, 5.7621, 5.76468", \
+            "6.18071, 6.16959, 6.17474, 6.17846, 6.17276", \
+            "7.88954, 7.8973, 7.89202, 7.89625, 7.89401" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "3.2651, 3.41347, 3.60329, 3.93176, 4.72167", \
-            "3.25036, 3.39617, 3.59213, 3.91931, 4.70499", \
-            "3.23172, 3.38088, 3.57274, 3.89886, 4.68824", \
-            "3.25044, 3.39793, 3.58939, 3.9217, 4.70801", \
-            "3.47773, 3.61976, 3.8103, 4.14573, 4.93596" \
+            "0.765136, 0.77872, 0.790937, 0.80162, 0.814517", \
+            "0.72142, 0.736083, 0.748381, 0.758897, 0.771565", \
+            "0.586668, 0.600962, 0.613929, 0.624802, 0.637485", \
+            "0.145343, 0.158013, 0.171309, 0.183955, 0.197559", \
+            "-1.49574, -1.48725, -1.47553, -1.46124, -1.4427" \
           );
         }
       }
@@ -791,17 +815,17 @@ library (safebody_tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.14888;
-      rise_capacitance : 1.14942;
-      fall_capacitance : 1.14834;
+      capacitance : 1.29249;
+      rise_capacitance : 1.2931;
+      fall_capacitance : 1.29237;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (B) {
       direction : input;
-      capacitance : 2.47538;
-      rise_capacitance : 2.47575;
-      fall_capacitance : 2.47501;
+      capacitance : 2.16841;
+      rise_capacitance : 2.16841;
+      fall_capacitance : 2.16813;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -816,62 +840,62 @@ library (safebody_tt_027C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
-        cell_rise (delay_template) {
+        cell_rise (safebody__gt1_1_delay) {
           values ( \
-            "179.2, 203.013, 230.82, 263.156, 305.698", \
-            "179.723, 203.478, 231.289, 263.635, 306.169", \
-            "188.183, 212.008, 239.873, 272.239, 314.802", \
-            "231.245, 255.072, 283.006, 315.42, 357.989", \
-            "413.664, 437.004, 464.414, 496.433, 538.834" \
+            "179.2, 203.013, 230.82, 263.156, 276.546, 305.698", \
+            "179.723, 203.478, 231.289, 263.635, 277.015, 306.169", \
+            "188.183, 212.008, 239.873, 272.239, 285.645, 314.802", \
+            "231.245, 255.072, 283.006, 315.42, 328.819, 357.989", \
+            "413.664, 437.004, 464.414, 496.433, 509.742, 538.834" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (safebody__gt1_1_delay) {
           values ( \
-            "101.86, 112.638, 129.243, 159.934, 227.56", \
-            "104.499, 115.278, 131.88, 162.573, 230.155", \
-            "115.005, 125.801, 142.406, 173.072, 240.585", \
-            "157.6, 168.439, 185.091, 215.805, 283.33", \
-            "327.744, 339.182, 356.243, 387.57, 456.756" \
+            "101.86, 112.638, 129.243, 159.934, 177.842, 227.56", \
+            "104.499, 115.278, 131.88, 162.573, 180.454, 230.155", \
+            "115.005, 125.801, 142.406, 173.072, 190.973, 240.585", \
+            "157.6, 168.439, 185.091, 215.805, 233.693, 283.33", \
+            "327.744, 339.182, 356.243, 387.57, 405.892, 456.756" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (safebody__gt1_1_delay) {
           values ( \
-            "102.437, 111.237, 121.9, 142.311, 204.325", \
-            "102.424, 111.215, 121.903, 142.288, 204.32", \
-            "102.686, 111.465, 122.104, 142.439, 204.323", \
-            "103.169, 111.947, 122.458, 142.646, 204.382", \
-            "103.142, 111.302, 121.454, 141.661, 204.24" \
+            "102.437, 111.237, 121.9, 142.311, 156.519, 204.325", \
+            "102.424, 111.215, 121.903, 142.288, 156.559, 204.32", \
+            "102.686, 111.465, 122.104, 142.439, 156.675, 204.323", \
+            "103.169, 111.947, 122.458, 142.646, 156.846, 204.382", \
+            "103.142, 111.302, 121.454, 141.661, 156.036, 204.24" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (safebody__gt1_1_delay) {
           values ( \
-            "40.476, 51.6231, 76.701, 140.188, 333.346", \
-            "40.4716, 51.6126, 76.6998, 140.111, 333.187", \
-            "40.5233, 51.6251, 76.6642, 140.034, 332.856", \
-            "40.7455, 51.7582, 76.7348, 140.138, 333.147", \
-            "47.8017, 56.3485, 79.6885, 143.479, 342.784" \
+            "40.476, 51.6231, 76.701, 140.188, 184.097, 333.346", \
+            "40.4716, 51.6126, 76.6998, 140.111, 184.03, 333.187", \
+            "40.5233, 51.6251, 76.6642, 140.034, 183.834, 332.856", \
+            "40.7455, 51.7582, 76.7348, 140.138, 183.978, 333.147", \
+            "47.8017, 56.3485, 79.6885, 143.479, 188.382, 342.784" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         when : "!B";
-        rise_power (energy_template) {
+        rise_power (safebody__gt1_1_energy) {
           values ( \
-            "3.67288, 3.6779, 3.64696, 3.52065, 3.23016", \
-            "3.65091, 3.65373, 3.62297, 3.50018, 3.205", \
-            "3.61267, 3.61594, 3.58344, 3.4582, 3.16887", \
-            "3.52807, 3.53005, 3.49928, 3.37864, 3.0803", \
-            "3.21959, 3.21004, 3.16637, 3.03896, 2.73483" \
+            "3.48841, 3.49726, 3.5065, 3.49933, 3.5061, 3.49308", \
+            "3.48806, 3.48675, 3.49813, 3.5018, 3.49364, 3.48806", \
+            "3.54024, 3.54084, 3.54665, 3.54263, 3.54384, 3.54915", \
+            "3.83983, 3.83874, 3.83312, 3.85235, 3.84146, 3.8363", \
+            "5.09602, 5.07611, 5.08601, 5.07392, 5.06772, 5.07421" \
           );
         }
-        fall_power (energy_template) {
+        fall_power (safebody__gt1_1_energy) {
           values ( \
-            "2.01945, 2.12742, 2.28867, 2.62008, 3.58215", \
-            "2.0181, 2.12621, 2.28699, 2.61618, 3.58193", \
-            "2.02217, 2.13078, 2.29284, 2.6249, 3.5817", \
-            "2.04699, 2.15593, 2.3192, 2.65749, 3.61705", \
-            "2.23991, 2.34894, 2.51561, 2.85564, 3.864" \
+            "1.39292, 1.40331, 1.41082, 1.41766, 1.42048, 1.42398", \
+            "1.36995, 1.38047, 1.38791, 1.39344, 1.39693, 1.40156", \
+            "1.2759, 1.28687, 1.29374, 1.30072, 1.30314, 1.30854", \
+            "0.916638, 0.926579, 0.937136, 0.946649, 0.950211, 0.955304", \
+            "-0.448538, -0.439263, -0.428511, -0.415866, -0.410869, -0.402768" \
           );
         }
       }
@@ -880,62 +904,62 @@ library (safebody_tt_027C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A";
-        cell_rise (delay_template) {
+        cell_rise (safebody__gt1_1_delay) {
           values ( \
-            "192.165, 216.087, 244.019, 276.459, 319.032", \
-            "193.52, 217.401, 245.271, 277.673, 320.215", \
-            "200.534, 224.372, 252.149, 284.499, 327.029", \
-            "218.615, 242.634, 270.657, 303.183, 345.792", \
-            "202.061, 226.389, 254.752, 287.54, 330.105" \
+            "192.165, 216.087, 244.019, 276.459, 289.869, 319.032", \
+            "193.52, 217.401, 245.271, 277.673, 291.06, 320.215", \
+            "200.534, 224.372, 252.149, 284.499, 297.878, 327.029", \
+            "218.615, 242.634, 270.657, 303.183, 316.606, 345.792", \
+            "202.061, 226.389, 254.752, 287.54, 301.012, 330.105" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (safebody__gt1_1_delay) {
           values ( \
-            "114.154, 124.98, 141.74, 172.883, 241.641", \
-            "117.264, 128.087, 144.846, 176.01, 244.775", \
-            "128.815, 139.635, 156.402, 187.576, 256.434", \
-            "172.843, 183.668, 200.44, 231.65, 300.585", \
-            "296.087, 306.926, 323.696, 354.908, 423.826" \
+            "114.154, 124.98, 141.74, 172.883, 191.106, 241.641", \
+            "117.264, 128.087, 144.846, 176.01, 194.234, 244.775", \
+            "128.815, 139.635, 156.402, 187.576, 205.827, 256.434", \
+            "172.843, 183.668, 200.44, 231.65, 249.913, 300.585", \
+            "296.087, 306.926, 323.696, 354.908, 373.184, 423.826" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (safebody__gt1_1_delay) {
           values ( \
-            "103.137, 111.775, 122.342, 142.63, 204.425", \
-            "102.793, 111.48, 122.101, 142.45, 204.357", \
-            "102.373, 111.14, 121.846, 142.258, 204.285", \
-            "103.595, 112.237, 122.777, 142.937, 204.539", \
-            "105.121, 113.789, 124.086, 143.624, 203.825" \
+            "103.137, 111.775, 122.342, 142.63, 156.783, 204.425", \
+            "102.793, 111.48, 122.101, 142.45, 156.702, 204.357", \
+            "102.373, 111.14, 121.846, 142.258, 156.538, 204.285", \
+            "103.595, 112.237, 122.777, 142.937, 157.06, 204.539", \
+            "105.121, 113.789, 124.086, 143.624, 157.438, 203.825" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (safebody__gt1_1_delay) {
           values ( \
-            "40.5825, 51.9361, 77.5393, 142.342, 340.436", \
-            "40.5733, 51.9289, 77.5652, 142.374, 340.594", \
-            "40.5465, 51.9257, 77.5711, 142.5, 341.007", \
-            "40.5092, 51.8576, 77.6045, 142.631, 341.579", \
-            "40.563, 51.8323, 77.4863, 142.542, 341.521" \
+            "40.5825, 51.9361, 77.5393, 142.342, 187.213, 340.436", \
+            "40.5733, 51.9289, 77.5652, 142.374, 187.267, 340.594", \
+            "40.5465, 51.9257, 77.5711, 142.5, 187.444, 341.007", \
+            "40.5092, 51.8576, 77.6045, 142.631, 187.66, 341.579", \
+            "40.563, 51.8323, 77.4863, 142.542, 187.608, 341.521" \
           );
         }
       }
       internal_power () {
         related_pin : "B";
         when : "A";
-        rise_power (energy_template) {
+        rise_power (safebody__gt1_1_energy) {
           values ( \
-            "4.77796, 4.78043, 4.75155, 4.62509, 4.3287", \
-            "4.75408, 4.75612, 4.72439, 4.6001, 4.30496", \
-            "4.68827, 4.69, 4.65789, 4.53187, 4.22569", \
-            "4.60697, 4.6102, 4.57993, 4.45514, 4.15883", \
-            "4.48227, 4.49998, 4.4889, 4.36529, 4.05819" \
+            "4.64797, 4.66762, 4.66055, 4.67432, 4.68006, 4.67115", \
+            "4.6428, 4.64239, 4.65642, 4.65971, 4.66189, 4.65877", \
+            "4.66577, 4.66093, 4.67376, 4.67584, 4.68522, 4.66995", \
+            "4.89752, 4.89913, 4.88671, 4.90503, 4.91123, 4.90337", \
+            "5.67313, 5.65877, 5.67593, 5.67307, 5.67894, 5.66977" \
           );
         }
-        fall_power (energy_template) {
+        fall_power (safebody__gt1_1_energy) {
           values ( \
-            "2.20122, 2.29749, 2.43534, 2.72226, 3.547", \
-            "2.20781, 2.30424, 2.44444, 2.72691, 3.5506", \
-            "2.2012, 2.29803, 2.43597, 2.71876, 3.54838", \
-            "2.23049, 2.32767, 2.46676, 2.7512, 3.579", \
-            "2.45011, 2.54905, 2.6913, 2.97444, 3.8062" \
+            "1.14678, 1.15633, 1.16166, 1.16678, 1.16963, 1.17297", \
+            "1.12624, 1.13578, 1.14095, 1.14703, 1.14875, 1.15299", \
+            "1.01763, 1.02623, 1.03162, 1.03721, 1.04001, 1.04379", \
+            "0.642347, 0.652124, 0.657599, 0.662596, 0.664378, 0.667915", \
+            "-0.561976, -0.551609, -0.543061, -0.536055, -0.533751, -0.53026" \
           );
         }
       }

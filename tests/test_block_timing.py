@@ -157,13 +157,13 @@ def test_missing_sta_fails(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_pin_capacitances(pins):
-    assert pins[("safebody__gt1_1", "B")] == {"rise": 2.41829, "fall": 2.41722}
+    assert pins[("safebody__gt1_1", "B")] == {"rise": 2.06058, "fall": 2.06018}
     assert ("safebody__gt1_1", "Y") not in pins
 
 
 def test_pin_without_capacitance_fails(tmp_path):
     path = tmp_path / "broken.lib"
-    path.write_text(LIBERTY.read_text().replace("rise_capacitance : 2.41829;", "", 1))
+    path.write_text(LIBERTY.read_text().replace("rise_capacitance : 2.06058;", "", 1))
     with pytest.raises(ValueError, match="safebody__gt1_1 pin B has no rise_capacitance"):
         read_pin_capacitances(path)
 

@@ -2,8 +2,8 @@
 # test_characterise.py    Characteriser arithmetic, run files and second simulations
 # ==============================================================================
 
-import csv
 import json
+import math
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -24,7 +24,6 @@ INV      = functions.function_of("inv")
 NETLIST  = ROOT / "build" / "extracted" / f"{CELL}.spice"
 RUNS     = ROOT / "build" / "char" / "tt_027C" / CELL
 LIBRARY  = ROOT / "build" / "lib" / "safebody_tt_027C.lib"
-BODY     = ROOT / "build" / "lib" / "safebody_tt_027C.body.csv"
 
 # inv_1's run at slew index 1 and load index 1, in deck order
 FALL_RUN = 6       # A rise to Y fall
@@ -79,19 +78,6 @@ def test_crossing_before_the_start_is_passed_over():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     values = [0.0, 0.5, 0.0, 0.0, 0.5]
     assert characterise.crossing(times, values, 0.25, "rise", 2.0, "here") == pytest.approx(3.5)
-
-
-def test_arrival_just_outside_the_band_fails():
-    # the band is 2% of a 0.5 V swing, 10 mV
-    times = [0.0, 1.0, 2.0]
-    with pytest.raises(CharacteriseError, match="here: ends at 0.4899 V, not within 2% .* the window is too short"):
-        characterise.arrival(times, [0.0, 0.3, 0.4899], 0.5, 0.0, "here")
-
-
-def test_arrival_just_inside_the_band_is_the_first_row_that_stays():
-    times = [0.0, 1.0, 2.0, 3.0]
-    assert characterise.arrival(times, [0.0, 0.3, 0.495, 0.4901], 0.5, 0.0, "here") == 2.0
-    assert characterise.arrival(times, [0.5, 0.2, 0.0049, 0.0099], 0.0, 0.0, "here") == 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -334,6 +320,184 @@ def test_characterise_cell_names_a_missing_operating_point(cached_copy):
 
 
 # ------------------------------------------------------------------------------
+# Energy of one arc
+# ------------------------------------------------------------------------------
+
+RISE     = characterise.Arc("A", "fall", (), "Y", "rise")
+FALL     = characterise.Arc("A", "rise", (), "Y", "fall")
+VDD      = 0.5
+FINAL_LEAKAGE  = 1e-9           # A, the final state's
+PULSE    = 2e-15          # C above the leakage, delivered with a 1 us time constant
+BARE     = characterise.Netlist(Path("nokit.spice"), CELL, ("A", "Y", "VDD", "VSS"), (), None, "")
+
+
+def waveform(arc, extra=(), load_ff=0.0, rows=2000):
+    """Columns of an edge whose supply delivers PULSE, and EXTRA (start, width, charge) pulses.
+
+    The output moves linearly over 10 ns, so it crosses its far slew level
+    9 ns after the edge. A rise also draws its load's charge over those 10 ns.
+    The load's current and each extra pulse are triangles with rows at their
+    corners, so that the trapezoid rule takes their charge exactly.
+    """
+    start, end = characterise.EDGE_NS * 1e-9, characterise.window_s(8.0)
+    times = [0.0, start] + [start * (end / start) ** (i / rows) for i in range(1, rows)]
+    corners = [start + 5e-9, start + 10e-9] + [begin + share * width for begin, width, _ in extra
+                                                 for share in (0.0, 0.5, 1.0)]
+    times = sorted(set(times + corners)) + [end]
+    rising = arc.output_edge == "rise"
+    swing = VDD if rising else -VDD
+    load = load_ff * 1e-15 * VDD if rising else 0.0
+    supply, output = [], []
+    for t in times:
+        after = max(t - start, 0.0)
+        share = min(after / 10e-9, 1.0)
+        current = FINAL_LEAKAGE + (PULSE / 1e-6 * math.exp(-after / 1e-6) if t > start else 0.0)
+        current += load / 5e-9 * (1 - abs(after - 5e-9) / 5e-9) if 0 < after < 10e-9 else 0.0
+        current += sum(2 * charge / width * (1 - abs(t - begin - width / 2) / (width / 2))
+                       for begin, width, charge in extra if begin < t < begin + width)
+        supply.append(current)
+        output.append((0.0 if rising else VDD) + swing * share)
+    return {"time": times, "i(vdd)": [-i for i in supply], "v(y)": output}
+
+
+def final_state(arc, supply=FINAL_LEAKAGE):
+    return characterise.State(supply=supply, pullup=0.0, body=None,
+                              outputs={"Y": VDD if arc.output_edge == "rise" else 0.0})
+
+
+def energy(arc, columns, load_ff=0.0, supply=FINAL_LEAKAGE):
+    return characterise.arc_energy(columns, arc, load_ff, VDD, final_state(arc, supply), BARE, "here")
+
+
+def test_energy_is_the_charge_delivered_above_leakage():
+    found = energy(RISE, waveform(RISE))
+    assert found["energy_fj"] == pytest.approx(VDD * PULSE * 1e15, rel=0.011)
+    assert found["energy_fj"] <= VDD * PULSE * 1e15
+    assert found["leakage_a"] == pytest.approx(FINAL_LEAKAGE, rel=1e-9)
+
+
+def test_energy_of_a_rise_leaves_out_the_loads_charge():
+    # the supply draws the load's 7 fF x 0.5 V on top of the pulse
+    found = energy(RISE, waveform(RISE, load_ff=7.0), load_ff=7.0)
+    assert found["energy_fj"] == pytest.approx(VDD * PULSE * 1e15, rel=0.011)
+
+
+def test_edge_part_closes_at_the_far_slew_level():
+    # by hand: the pulse's charge to 9 ns, times VDD; the body part is the rest
+    found = energy(RISE, waveform(RISE))
+    edge = VDD * PULSE * (1 - math.exp(-9e-9 / 1e-6)) * 1e15
+    assert found["edge_fj"] == pytest.approx(edge, rel=1e-3)
+    assert found["body_fj"] == pytest.approx(found["energy_fj"] - found["edge_fj"], rel=1e-12)
+    fall = energy(FALL, waveform(FALL))
+    assert fall["edge_fj"] == pytest.approx(edge, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, after", [(0.0098, False), (0.0102, True)])
+def test_late_charge_just_inside_or_past_the_limit(share, after):
+    # a pulse at 1 ms of 0.98% or 1.02% of the energy ends the integral
+    # before or after itself
+    columns = waveform(RISE, extra=[(1e-3, 10e-6, share * PULSE)])
+    found = energy(RISE, columns)
+    assert (found["converged_ns"] > 1e6) is after
+
+
+def test_energy_still_moving_at_the_windows_end_is_refused():
+    end = characterise.window_s(8.0)
+    columns = waveform(RISE, extra=[(end - 0.02 * 8e-3, 0.01 * 8e-3, 0.05 * PULSE)])
+    with pytest.raises(CharacteriseError, match="here: the energy has not converged by the window's end"):
+        energy(RISE, columns)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, refused", [(0.0099, False), (0.0101, True)])
+def test_leakage_apart_from_the_operating_point(sign, share, refused):
+    # the operating point's leakage is set apart from the run's by what moves
+    # the energy by SHARE over the integral's span
+    columns = waveform(RISE)
+    found = energy(RISE, columns)
+    span = found["converged_ns"] * 1e-9
+    apart = FINAL_LEAKAGE + sign * share * found["energy_fj"] * 1e-15 / (VDD * span)
+    if refused:
+        with pytest.raises(CharacteriseError, match="here: the run ends with .* moves the energy of .* by 1.0%"):
+            energy(RISE, columns, supply=apart)
+    else:
+        assert energy(RISE, columns, supply=apart)["energy_fj"] == found["energy_fj"]
+
+
+@pytest.mark.parametrize("name", ["i(vdd)", "v(y)"])
+def test_missing_column_is_refused(name):
+    columns = waveform(RISE)
+    del columns[name]
+    with pytest.raises(CharacteriseError, match=rf"here: the run has no column {re.escape(name)}"):
+        energy(RISE, columns)
+
+
+def measured(arc, energy_fj, slew=8.0, load=14.0):
+    return {"arc": characterise.arc_record(arc), "input_ns": slew, "load_ff": load, "energy_fj": energy_fj}
+
+
+def test_rise_and_fall_in_either_order_give_the_same_sum():
+    rise, fall = measured(RISE, 2.385), measured(FALL, -0.575)
+    assert characterise.pair_energy(rise, fall) == characterise.pair_energy(fall, rise) == pytest.approx(1.81)
+
+
+@pytest.mark.parametrize("other", [measured(RISE, 1.0), measured(FALL, 1.0, slew=2.0), measured(FALL, 1.0, load=7.0)])
+def test_pair_of_other_runs_is_refused(other):
+    with pytest.raises(CharacteriseError, match="not one pin's rise and fall"):
+        characterise.pair_energy(measured(RISE, 2.0), other)
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance over side states
+# ------------------------------------------------------------------------------
+
+def charge_run(pin, edge, side, farads):
+    """A run of PIN whose input charge is FARADS times 0.5 V."""
+    arc = characterise.Arc(pin, edge, side, None, None)
+    return {"arc": characterise.arc_record(arc), "charge_fc": farads * VDD * 1e15}
+
+
+def pin_result(states):
+    """B's runs by A's state and edge, beside A's at 3 fF in every state."""
+    runs = [charge_run("B", edge, (("A", a),), farads) for (a, edge), farads in states.items()]
+    runs += [charge_run("A", edge, (("B", b),), 3e-15) for b in (0, 1) for edge in ("rise", "fall")]
+    return {"cell": "safebody__xor2_1", "runs": runs, "toggles": []}
+
+
+XOR2 = functions.function_of("xor2")
+
+
+def b_states(low, high):
+    return {(0, "rise"): low, (0, "fall"): low, (1, "rise"): high, (1, "fall"): high}
+
+
+@pytest.mark.parametrize("low, high", [(3.2e-15, 5.6e-15), (5.6e-15, 3.2e-15)])
+def test_pin_gets_the_geometric_mean_of_its_extreme_states(low, high):
+    pins = characterise.pin_capacitances(XOR2, pin_result(b_states(low, high)), VDD)
+    figure = math.sqrt(3.2 * 5.6)
+    assert pins["B"]["both"] == pytest.approx(figure)
+    assert pins["B"]["rise"] == pytest.approx(figure) and pins["B"]["fall"] == pytest.approx(figure)
+    assert (pins["B"]["least"], pins["B"]["most"]) == pytest.approx((3.2, 5.6))
+
+
+@pytest.mark.parametrize("spread, met", [(1.35 ** 2 * 0.999, "yes"), (1.35 ** 2 * 1.001, "no")])
+def test_pin_spread_just_inside_or_past_the_factor(spread, met):
+    result = pin_result(b_states(2e-15, 2e-15 * spread))
+    pins = characterise.pin_capacitances(XOR2, result, VDD)
+    entry = {"name": "safebody__xor2_1", "function": {"Y": "A^B"}, "pins": pins,
+             "grid": characterise.GRIDS["tt_027C"], "bends": {"added": [], "misses": []}}
+    rows = characterise.checks_report(CORNER, [entry]).splitlines()
+    row = [line for line in rows if line.startswith("safebody__xor2_1,capacitance,B ")]
+    assert len(row) == 1 and row[0].endswith(f",1.35,{met}"), row
+
+
+def test_pin_without_runs_of_both_edges_is_refused():
+    states = {(0, "rise"): 3e-15, (1, "rise"): 4e-15}
+    with pytest.raises(CharacteriseError, match="input B has no run to measure its capacitance"):
+        characterise.pin_capacitances(XOR2, pin_result(states), VDD)
+
+
+# ------------------------------------------------------------------------------
 # Liberty reader
 # ------------------------------------------------------------------------------
 
@@ -387,13 +551,12 @@ def test_missing_liberty_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 NUMBER      = r"[-+]?[\d.]+(?:[eE][-+]?\d+)?"
-INDEX       = re.compile(r'index_(\d) \("([^"]*)"\);')
 LEAKAGE     = re.compile(rf'leakage_power \(\) \{{\s*when : "([^"]*)";\s*value : ({NUMBER});')
 CAPACITANCE = re.compile(rf"pin \((\w+)\) \{{\s*direction : input;\s*capacitance : ({NUMBER});\s*"
                          rf"rise_capacitance : ({NUMBER});\s*fall_capacitance : ({NUMBER});")
 POWER       = re.compile(r'internal_power \(\) \{\s*related_pin : "(\w+)";\s*'
-                         r"rise_power \(energy_template\) \{\s*values \((.*?)\);\s*\}\s*"
-                         r"fall_power \(energy_template\) \{\s*values \((.*?)\);", re.S)
+                         r"rise_power \(\w+\) \{\s*values \((.*?)\);\s*\}\s*"
+                         r"fall_power \(\w+\) \{\s*values \((.*?)\);", re.S)
 
 
 def rows_of(values):
@@ -407,16 +570,17 @@ def library():
     block = re.search(rf"^  cell \({CELL}\) \{{$(.*?)^  \}}$", text, re.S | re.M)
     assert block, f"{LIBRARY} holds no cell {CELL}"
     block = block.group(1)
-    indices = {int(n): [float(v) for v in values.split(",")] for n, values in INDEX.findall(text)[:2]}
+    slews, loads = liberty.read_indices(LIBRARY)[CELL]
     capacitance = CAPACITANCE.findall(block)
     power = POWER.findall(block)
     leakage = dict(LEAKAGE.findall(block))
-    assert set(indices) == {1, 2} and len(capacitance) == 1 and len(power) == 1 and set(leakage) == {"A", "!A"}, \
-        f"{LIBRARY}: cell {CELL} lacks an index, a pin capacitance, its internal power or a leakage state"
+    assert len(capacitance) == 1 and len(power) == 1 and set(leakage) == {"A", "!A"}, \
+        f"{LIBRARY}: cell {CELL} lacks a pin capacitance, its internal power or a leakage state"
     tables = liberty.read_tables(LIBRARY)[(CELL, "Y", "A", "")]
     return {
-        "slews":        indices[1],
-        "loads":        indices[2],
+        "slews":        slews,
+        "loads":        loads,
+        "point":        (slews.index(POINT[0]), loads.index(POINT[1])),
         "tables":       tables,
         "leakage":      {when: float(value) for when, value in leakage.items()},
         "capacitance":  dict(zip(("both", "rise", "fall"), (float(v) for v in capacitance[0][1:]))),
@@ -429,10 +593,10 @@ def library():
 # Second simulation
 # ------------------------------------------------------------------------------
 
-POINT      = (1, 1)       # slew and load index of every compared figure
+POINT      = (8.0, 14.0)  # ns and fF of every compared figure
 WINDOW     = 20e-6        # s, VB settles in about 3 us at tt_027C
 START      = 1e-9         # s, where every input edge starts
-TOLERANCE  = {"edge": 0.02, "capacitance": 0.02, "leakage": 0.01, "energy": 0.05}
+TOLERANCE  = {"edge": 0.02, "capacitance": 0.02, "leakage": 0.01}
 
 
 def pullup_probe():
@@ -497,38 +661,15 @@ def edge_deck(slew_ns, load_ff):
 EDGES = ["fall_delay", "fall_slew", "rise_input", "rise_delay", "rise_slew", "fall_input"]
 
 
-def energy_deck(slew_ns, load_ff, op):
-    """A fall, Y rise: the edge's end, the body's arrival and the charges up to them."""
-    vdd, stop, probe = CORNER.vdd, WINDOW, pullup_probe()
-    y_end = op["a_low_y"] - 0.02 * (op["a_low_y"] - op["a_high_y"])
-    vb_end = op["a_low_body"] - 0.02 * (op["a_low_body"] - op["a_high_body"])
-    return bench("inv_1 output rise energy", ramp(vdd, 0, slew_ns), load_ff, [
-        f"tran {stop / 200:g} {stop:g}",
-        f"meas tran t_edge when v(y)={y_end:.6g} rise=last",
-        f"meas tran t_settle when v(xdut.vb)={vb_end:.6g} rise=last",
-        "meas tran y_start find v(y) at=0",
-        "meas tran y_edge find v(y) at=$&t_edge",
-        "meas tran vb_edge find v(xdut.vb) at=$&t_edge",
-        f"meas tran supply_edge integ i(vdd) from={START:g} to=$&t_edge",
-        f"meas tran pullup_edge integ {probe} from={START:g} to=$&t_edge",
-        f"meas tran pullup_body integ {probe} from={START:g} to=$&t_settle",
-    ])
-
-
-ENERGY = ["t_edge", "t_settle", "y_start", "y_edge", "vb_edge", "supply_edge", "pullup_edge", "pullup_body"]
-
-
 @pytest.fixture(scope="module")
 def simulated(library, tmp_path_factory):
-    """Operating points, both edges and the output rise's energy, one thread a run."""
+    """Operating points and both edges, one thread a run."""
     folder = tmp_path_factory.mktemp("second")
-    slew, load = library["slews"][POINT[0]], library["loads"][POINT[1]]
+    slew, load = POINT
     with ThreadPoolExecutor(max_workers=spice.workers(2)) as pool:
         op = pool.submit(spice.run, operating_deck(), folder / "op", OPERATING)
         edges = pool.submit(spice.run, edge_deck(slew, load), folder / "edges", EDGES)
-        levels = op.result()
-        energy = pool.submit(spice.run, energy_deck(slew, load, levels), folder / "energy", ENERGY)
-        return {"op": levels, "edges": edges.result(), "energy": energy.result(), "slew": slew, "load": load}
+        return {"op": op.result(), "edges": edges.result(), "slew": slew, "load": load}
 
 
 def near(ours, theirs, tolerance):
@@ -536,7 +677,7 @@ def near(ours, theirs, tolerance):
 
 
 def test_delay_and_slew_equal_a_second_simulation(library, simulated, capsys):
-    s, l = POINT
+    s, l = library["point"]
     edges, tables = simulated["edges"], library["tables"]
     pairs = {
         "cell_rise":        (edges["rise_delay"] * 1e9, tables["cell_rise"][s][l]),
@@ -558,10 +699,11 @@ def test_delay_and_slew_equal_a_second_simulation(library, simulated, capsys):
 
 
 def test_pin_capacitance_equals_a_second_simulation(library, simulated, capsys):
-    # Liberty averages the charge over every grid point; this is one of them
+    # Liberty takes the mean over every grid point of each edge, and the
+    # geometric mean of the edges; this is one grid point
     vdd, edges, theirs = CORNER.vdd, simulated["edges"], library["capacitance"]
     ours = {"rise": -edges["rise_input"] / vdd * 1e15, "fall": edges["fall_input"] / vdd * 1e15}
-    ours["both"] = (ours["rise"] + ours["fall"]) / 2
+    ours["both"] = math.sqrt(ours["rise"] * ours["fall"])
     with capsys.disabled():
         print(f"\ninv_1 tt_027C pin A capacitance over {WINDOW * 1e6:g} us (fF):")
         for name in ("rise", "fall", "both"):
@@ -579,58 +721,6 @@ def test_leakage_equals_an_operating_point(library, simulated, capsys):
             print(f"  {when:3s} operating point {ours[when]:9.5f}   Liberty {library['leakage'][when]:9.5f}")
     for when in ("!A", "A"):
         assert near(ours[when], library["leakage"][when], TOLERANCE["leakage"]), (when, ours[when])
-
-
-def test_output_rise_energy_equals_a_second_simulation(library, simulated, capsys):
-    op, energy, vdd = simulated["op"], simulated["energy"], CORNER.vdd
-    load = simulated["load"] * 1e-15
-
-    # The body moves in microseconds and the edge lasts nanoseconds, so the
-    # edge pays the leakage of the state before it.
-    assert energy["vb_edge"] < op["a_high_body"] + 0.1 * (op["a_low_body"] - op["a_high_body"])
-    leakage = -op["a_high_supply"] - op["a_high_pullup"]
-
-    # edge part
-    edge_time = energy["t_edge"] - START
-    charge = -energy["supply_edge"] - energy["pullup_edge"] - leakage * edge_time
-    edge = vdd * (charge - load * (energy["y_edge"] - energy["y_start"]))
-
-    # body part
-    body = vdd * (energy["pullup_body"] - op["a_low_pullup"] * (energy["t_settle"] - START))
-
-    ours, theirs = (edge + body) * 1e15, library["rise_power"][POINT[0]][POINT[1]]
-    with capsys.disabled():
-        print(f"\ninv_1 tt_027C output rise energy at {simulated['slew']:g} ns and {simulated['load']:g} fF: "
-              f"second simulation {ours:.4f} fJ (edge {edge * 1e15:.4f}, body {body * 1e15:.4f}, "
-              f"VB within 2% at {energy['t_settle'] * 1e6:.3f} us), Liberty {theirs:.4f} fJ")
-    assert near(ours, theirs, TOLERANCE["energy"]), (ours, theirs)
-
-
-def test_body_part_equals_a_hand_calculation(library, simulated, capsys):
-    # extracted capacitors on vb, times VB's swing, times VDD
-    capacitors = re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", built(NETLIST).read_text(), re.M)
-    on_body = [float(value) for a, b, value in capacitors if "vb" in (a, b)]
-    assert on_body, f"{NETLIST} holds no capacitor on vb"
-    op = simulated["op"]
-    swing = op["a_low_body"] - op["a_high_body"]
-    hand = sum(on_body) * swing * CORNER.vdd * 1e15
-
-    # body report at the compared point
-    lines = [line for line in built(BODY).read_text().splitlines() if not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    assert rows and list(rows[0])[:8] == ["cell", "output", "pin", "when", "output_edge", "slew_index",
-                                          "load_index", "body_fj"], f"{BODY} has no body_fj column"
-    found = [row for row in rows if row["cell"] == CELL and row["output_edge"] == "rise"
-             and (int(row["slew_index"]), int(row["load_index"])) == POINT]
-    assert len(found) == 1, f"{BODY} has {len(found)} rows for {CELL}'s output rise at {POINT}"
-    reported = float(found[0]["body_fj"])
-    assert near(float(found[0]["total_fj"]), library["rise_power"][POINT[0]][POINT[1]], 1e-3)
-
-    with capsys.disabled():
-        print(f"\ninv_1 tt_027C body part of the output rise: report {reported:.4f} fJ, hand "
-              f"{sum(on_body) * 1e15:.4f} fF x {swing:.4f} V x {CORNER.vdd:g} V = {hand:.4f} fJ, "
-              f"ratio {reported / hand:.3f}")
-    assert 0.8 <= reported / hand <= 1.25, (reported, hand)
 
 
 # ------------------------------------------------------------------------------

@@ -248,6 +248,15 @@ def test_liberty_delay_at_the_grid_point(tmp_path):
     assert history.liberty_delay(path, "safebody__inv_1", FALL, CORNER) == pytest.approx(2e-9)
 
 
+def test_liberty_delay_of_a_cell_with_load_points_of_its_own(tmp_path):
+    # a load of 12.04 fF before 14 fF moves the grid point to the third column
+    text = liberty_text(CORNER, "1, 2, 3, 4, 5").replace("7, 14, 28", "7, 12.04, 14, 28").replace(
+        '"1, 2, 3, 4, 5"', '"1, 2, 3, 4, 5, 6"').replace("delay_template", "safebody__inv_1_delay")
+    path = tmp_path / "own.lib"
+    path.write_text(text)
+    assert history.liberty_delay(path, "safebody__inv_1", FALL, CORNER) == pytest.approx(3e-9)
+
+
 @pytest.mark.parametrize("case", ["missing", "garbled", "other grid", "no group"])
 def test_bad_liberty_names_cell_arc_and_corner(tmp_path, case):
     path = tmp_path / "case.lib"

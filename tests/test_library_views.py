@@ -119,14 +119,90 @@ def test_missing_liberty_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Load points of a cell's own
+# ------------------------------------------------------------------------------
+
+OWN = characterise.Grid(slews=(1.0, 2.0), loads=(6.0, 9.0, 12.0))
+
+
+def cells_with_own_loads():
+    wide = lambda base: [[base, base + 1, base + 2], [base + 3, base + 4, base + 5]]
+    own = made_up_cell()
+    own["grid"] = OWN
+    for group in own["timing"]:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
+            group[name] = wide(group[name][0][0])
+    plain = dict(made_up_cell(), name="safebody__gt1_2")
+    return [own, plain]
+
+
+def test_cell_with_loads_of_its_own_gets_its_own_templates(tmp_path):
+    path = tmp_path / "own.lib"
+    liberty.write_library(path, "made_up", spice.CORNERS["tt_027C"], GRID, cells_with_own_loads())
+    text = path.read_text()
+    assert "lu_table_template (safebody__gt1_1_delay)" in text
+    assert "power_lut_template (safebody__gt1_1_energy)" in text
+    assert "safebody__gt1_2_delay" not in text
+    assert liberty.read_indices(path) == {"safebody__gt1_1": ([1.0, 2.0], [6.0, 9.0, 12.0]),
+                                          "safebody__gt1_2": ([1.0, 2.0], [6.0, 12.0])}
+    assert liberty.read_tables(path)[("safebody__gt1_1", "Y", "A", "!B")]["cell_fall"] == [[20, 21, 22], [23, 24, 25]]
+
+
+def test_cell_naming_a_missing_template_is_refused(tmp_path):
+    path = tmp_path / "own.lib"
+    liberty.write_library(path, "made_up", spice.CORNERS["tt_027C"], GRID, cells_with_own_loads())
+    path.write_text(path.read_text().replace("lu_table_template (safebody__gt1_1_delay)",
+                                             "lu_table_template (nokit_delay)"))
+    with pytest.raises(ValueError, match="safebody__gt1_1's delay tables name the templates"):
+        liberty.read_indices(path)
+
+
+def test_template_without_its_loads_is_refused(tmp_path):
+    path = tmp_path / "own.lib"
+    liberty.write_library(path, "made_up", spice.CORNERS["tt_027C"], GRID, cells_with_own_loads())
+    text = path.read_text()
+    start = text.index("lu_table_template (safebody__gt1_1_delay)")
+    path.write_text(text[:start] + text[start:].replace('index_2 ("6, 9, 12");', "", 1))
+    with pytest.raises(ValueError, match="template safebody__gt1_1_delay has no readable index_1 and index_2"):
+        liberty.read_indices(path)
+
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+def unmet_rows():
+    """Unmet rows of the committed checks reports, by the pending key that lists them."""
+    keys = {}
+    for path in sorted((ROOT / "lib").glob("*.checks.csv")):
+        corner = path.name[len("safebody_"):-len(".checks.csv")]
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+        assert lines and lines[0] == "cell,check,item,value,limit,met", f"{path} has no header"
+        for line in lines[1:]:
+            cell, check, item, _, _, met = line.split(",")
+            assert met in ("yes", "no"), f"{path}: {line}"
+            if met == "no":
+                pin = f"/{item.split()[0]}" if check == "capacitance" else ""
+                keys.setdefault(f"plan:{check}:{cell}/{corner}{pin}", []).append(item)
+    return keys
+
+
+def test_every_unmet_check_is_a_pending_row_and_no_other():
+    pending = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+               if line.strip()}
+    listed = {key for key in pending if key.startswith(("plan:bend:", "plan:capacitance:"))}
+    assert set(unmet_rows()) == listed
+
+
+# ------------------------------------------------------------------------------
 # Verilog specify
 # ------------------------------------------------------------------------------
 
 def test_specify_rows_follow_the_timing_groups():
-    entry = made_up_cell()
-    rows = characterise.specify_delays(entry)
-    s, l = characterise.SPECIFY_POINT
-    assert rows[0] == ("!B", "A", "Y", entry["timing"][0]["cell_rise"][s][l], entry["timing"][0]["cell_fall"][s][l])
+    # the specify point, 8 ns and 14 fF, is the second slew and load here
+    entry = dict(made_up_cell(), grid=characterise.Grid(slews=(2.0, 8.0), loads=(7.0, 14.0)))
+    rows = characterise.specify_delays(entry, "tt_027C")
+    assert rows[0] == ("!B", "A", "Y", entry["timing"][0]["cell_rise"][1][1], entry["timing"][0]["cell_fall"][1][1])
     text = verilog_text(circuits.topology("gt1", 1), rows)
     assert "if (!B) (A => Y) = (13.0000, 23.0000);" in text
     assert "if (A) (B => Y) = (53.0000, 63.0000);" in text
@@ -156,14 +232,12 @@ def cached_run(tmp_path):
 
 
 def test_unchanged_run_is_not_repeated(cached_run, monkeypatch):
+    # the runs and the netlist are both copied elsewhere, and the key holds
+    # neither path
     folder, netlist = cached_run
     calls = []
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: calls.append(args))
     corner = spice.CORNERS["tt_027C"]
-    text = characterise.deck("safebody__inv_1", functions.function_of("inv"),
-                             characterise.read_netlist(netlist, "safebody__inv_1"), corner,
-                             characterise.GRIDS["tt_027C"])
-    (folder / "key.txt").write_text(characterise.run_key(text, characterise.read_netlist(netlist, "safebody__inv_1")))
     result = characterise.characterise_cell("safebody__inv_1", corner, characterise.GRIDS["tt_027C"], folder, netlist)
     assert calls == []
     assert result["cached"]

@@ -203,7 +203,7 @@ def test_verilog_module_named_after_cell(cell_fixture, request):
 @pytest.mark.parametrize("cell_fixture", ["inv_cell", "tap_cell"])
 def test_cell_write_makes_every_file(cell_fixture, request, tmp_path):
     cell = request.getfixturevalue(cell_fixture)
-    cell.write(tmp_path)
+    cell.write(tmp_path, corners=())
     expected = {f"{cell.name}{suffix}" for suffix in (".gds", ".cdl", ".lef", ".v")} | {SITE_FILE}
     assert {p.name for p in tmp_path.iterdir()} == expected
 

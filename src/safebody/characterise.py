@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from safebody import circuits, functions, spice
+from safebody import bends, circuits, functions, spice
 from safebody.views.liberty import write_library
 from safebody.views.verilog import verilog_text
 
@@ -26,11 +26,22 @@ from safebody.views.verilog import verilog_text
 STEP_NS      = 8_000_000
 
 EDGE_NS      = 1.0       # every input edge starts here
-SETTLED      = 0.02      # share of a swing that counts as arrived
 SLEW_LOW     = 0.1       # slew thresholds, share of VDD
 SLEW_HIGH    = 0.9
 DELAY_LEVEL  = 0.5
 POINTS       = 200       # least number of output rows in a window
+
+# Energy is integrated until the rest of the window would change it by under
+# CONVERGED, which must happen before the window's last TAIL share, and the
+# final leakage, the mean over that last share, may differ from the operating
+# point's by no more than moves the energy by LEAKAGE_SHIFT.
+CONVERGED     = 0.01
+TAIL          = 0.05
+LEAKAGE_SHIFT = 0.01
+
+# A pin's charge over swing may differ between side states by this factor
+# either way of the figure that Liberty gives it.
+CAPACITANCE_FACTOR = 1.35
 
 # Transient tolerances. Subthreshold currents are picoamperes, far below
 # ngspice's default abstol and chgtol, which let a 0.5 V edge take steps that
@@ -69,6 +80,7 @@ GRIDS = {
 }
 
 # Grid point of the Verilog model's specify delays, as (slew, load) indices
+# of the corner's grid, whose loads every cell's own template keeps
 SPECIFY_POINT = (1, 1)
 
 
@@ -99,6 +111,8 @@ class Arc:
     @property
     def label(self):
         side = f" when {self.when}" if self.side else ""
+        if self.output is None:
+            return f"{self.pin} {self.edge}{side}, no output edge"
         return f"{self.pin} {self.edge} to {self.output} {self.output_edge}{side}"
 
     def vectors(self):
@@ -127,6 +141,24 @@ def arcs_of(function):
                 falling = "fall" if rising == "rise" else "rise"
                 found.append(Arc(pin, "rise", side, output, rising))
                 found.append(Arc(pin, "fall", side, output, falling))
+    return found
+
+
+def toggles_of(function):
+    """Input edges that move no output, one for each side state that blocks.
+
+    They are simulated only for the pin's charge over swing, whose side
+    states Liberty's capacitance must cover.
+    """
+    found = []
+    for pin in function.inputs:
+        others = [name for name in function.inputs if name != pin]
+        for code in range(2 ** len(others)):
+            side = tuple((name, (code >> (len(others) - 1 - i)) & 1) for i, name in enumerate(others))
+            low = dict(side, **{pin: 0})
+            high = dict(side, **{pin: 1})
+            if all(function.value(o, low) == function.value(o, high) for o in function.outputs):
+                found += [Arc(pin, "rise", side, None, None), Arc(pin, "fall", side, None, None)]
     return found
 
 
@@ -243,17 +275,34 @@ def probes(function, netlist):
 
 
 def runs_of(function, grid):
-    """Every transient of one cell: arc and grid point, in deck order."""
+    """Every transient of one cell on GRID: arc and grid indices, in deck order."""
     return [(arc, point) for arc in arcs_of(function) for point in grid.points()]
 
 
-def deck(cell, function, netlist, corner, grid):
-    """One deck with every state's operating point and every arc's transient."""
+@dataclass(frozen=True)
+class Point:
+    arc:   Arc
+    slew:  float     # ns
+    load:  float     # fF
+
+
+def grid_points(function, grid):
+    return [Point(arc, grid.slews[s], grid.loads[l]) for arc, (s, l) in runs_of(function, grid)]
+
+
+# The netlist is copied into each run folder and included by its name there,
+# so a deck's text, and with it the run's key, does not depend on where the
+# netlist was extracted.
+NETLIST_COPY = "netlist.spice"
+
+
+def deck(cell, function, netlist, corner, points):
+    """One deck with every state's operating point and a transient per point."""
     saved = probes(function, netlist)
     vdd = corner.vdd
     lines = [
         f".option {TRANSIENT}",
-        f".include {netlist.path.resolve()}",
+        f".include {NETLIST_COPY}",
         "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
     ]
@@ -264,34 +313,38 @@ def deck(cell, function, netlist, corner, grid):
     for output in function.outputs:
         lines.append(f"CL_{output} {output} 0 1f")
     lines += [".save " + " ".join(saved), ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames"]
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 
-    # operating point of each state
+    # operating point of each state, printed to 15 digits because echo keeps
+    # six, and at tt_027C the leakage times a converged span can move a
+    # small energy by more than that rounding
     for vector in input_states(function):
         state = state_name(function, vector)
         for pin in function.inputs:
             lines.append(f"alter vin_{pin.lower()} dc = {vector[pin] * vdd:g}")
         lines.append("op")
-        lines.append(f'echo "op_{state}_supply = $&i(vdd)"')
-        for index, pullup in enumerate(netlist.pullups):
-            lines.append(f'echo "op_{state}_pullup{index} = $&{device_current(pullup)}"')
+        figures = [(f"op_{state}_supply", "i(vdd)")]
+        figures += [(f"op_{state}_pullup{index}", device_current(pullup))
+                    for index, pullup in enumerate(netlist.pullups)]
         if netlist.body:
-            lines.append(f'echo "op_{state}_body = $&v(xdut.{netlist.body})"')
-        for output in function.outputs:
-            lines.append(f'echo "op_{state}_{output.lower()} = $&v({output.lower()})"')
+            figures.append((f"op_{state}_body", f"v(xdut.{netlist.body})"))
+        figures += [(f"op_{state}_{output.lower()}", f"v({output.lower()})") for output in function.outputs]
+        for name, vector_name in figures:
+            lines += [f"let {name} = {vector_name}", f"print {name}"]
 
-    # transient of each arc and grid point
-    for number, (arc, (s, l)) in enumerate(runs_of(function, grid)):
+    # transient of each point
+    for number, point in enumerate(points):
+        arc = point.arc
         before, after = arc.vectors()
-        slew = grid.slews[s]
-        stop = window_s(slew)
+        stop = window_s(point.slew)
         for pin in function.inputs:
             if pin == arc.pin:
-                pairs = ramp(before[pin], after[pin], slew, vdd)
+                pairs = ramp(before[pin], after[pin], point.slew, vdd)
             else:
                 pairs = [(0.0, before[pin] * vdd), (1.0, before[pin] * vdd)]
             lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
-        lines.append(f"alter cl_{arc.output.lower()} = {grid.loads[l] * 1e-15:g}")
+        loaded = arc.output or function.outputs[0]
+        lines.append(f"alter cl_{loaded.lower()} = {point.load * 1e-15:g}")
         lines.append(f"tran {stop / POINTS:.15g} {stop:.15g}")
         lines.append(f"wrdata run_{number:04d}.txt " + " ".join(saved))
         lines.append(f'echo "done_{number:04d} = 1"')
@@ -392,19 +445,6 @@ def integral(times, values, start, stop):
     return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
 
 
-def arrival(times, values, final, start, where):
-    """Time after which VALUES stays within SETTLED of its swing to FINAL."""
-    first = values[0]
-    band = SETTLED * abs(final - first)
-    if abs(values[-1] - final) > band:
-        raise CharacteriseError(f"{where}: ends at {values[-1]:.4g} V, not within {SETTLED:.0%} of "
-                                f"its swing to {final:.4g} V; the window is too short")
-    for i in range(len(times) - 1, -1, -1):
-        if abs(values[i] - final) > band:
-            return max(times[min(i + 1, len(times) - 1)], start)
-    return start
-
-
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
@@ -417,76 +457,144 @@ class State:
     outputs:  dict
 
 
+def column(columns, name, where):
+    try:
+        return columns[name]
+    except KeyError:
+        raise CharacteriseError(f"{where}: the run has no column {name}") from None
+
+
 def measure_run(columns, arc, load_ff, vdd, states, function, netlist, where):
-    """Delay, slew, input charge and the two energies of one transient."""
+    """Delay, slew, input charge and energy of one transient.
+
+    An edge that moves no output gives its input charge only.
+    """
     times = columns["time"]
     pin = f"v({arc.pin.lower()})"
-    out = f"v({arc.output.lower()})"
-    before, after = arc.vectors()
-    final = states[state_name(function, after)]
     start = EDGE_NS * 1e-9
 
+    # input charge
+    current = column(columns, f"i(vin_{arc.pin.lower()})", where)
+    charge = -integral(times, current, 0.0, times[-1])
+    if arc.output is None:
+        return {"charge_fc": charge * 1e15}
+
     # delay and slew
-    t_in = crossing(times, columns[pin], DELAY_LEVEL * vdd, arc.edge, start, where)
-    t_out = crossing(times, columns[out], DELAY_LEVEL * vdd, arc.output_edge, start, where)
+    out = f"v({arc.output.lower()})"
+    t_in = crossing(times, column(columns, pin, where), DELAY_LEVEL * vdd, arc.edge, start, where)
+    t_out = crossing(times, column(columns, out, where), DELAY_LEVEL * vdd, arc.output_edge, start, where)
     first, second = (SLEW_LOW, SLEW_HIGH) if arc.output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
     t_first = crossing(times, columns[out], first * vdd, arc.output_edge, start, where)
     t_second = crossing(times, columns[out], second * vdd, arc.output_edge, t_first, where)
 
-    # input charge
-    current = columns[f"i(vin_{arc.pin.lower()})"]
-    charge = -integral(times, current, 0.0, times[-1])
-
-    # edge part, less the logic's leakage along VB's path and the load's charge
-    supply = [-i for i in columns["i(vdd)"]]
-    pullup = [sum(row) for row in zip(*(columns[device_current(p)] for p in netlist.pullups))] \
-        if netlist.pullups else [0.0] * len(times)
-    initial = states[state_name(function, before)]
-    leakage = leakage_path(columns, initial, final, netlist)
-    logic = [s - p - k for s, p, k in zip(supply, pullup, leakage)]
-    t_edge = arrival(times, columns[out], final.outputs[arc.output], start, where + " output")
-    t_edge = max(t_edge, t_second)
-    swing = value_at(times, columns[out], t_edge) - columns[out][0]
-    load_charge = load_ff * 1e-15 * swing if arc.output_edge == "rise" else 0.0
-    edge = vdd * (integral(times, logic, start, t_edge) - load_charge)
-
-    # body part, the BBG's charge into VB until VB arrives, less its static current
-    body = 0.0
-    settle = None
-    if netlist.body:
-        vb = columns[f"v(xdut.{netlist.body})"]
-        settle = arrival(times, vb, final.body, start, where + " body")
-        body = vdd * (integral(times, pullup, start, settle) - final.pullup * (settle - start))
-
+    # energy
+    _, after = arc.vectors()
+    final = states[state_name(function, after)]
+    energy = arc_energy(columns, arc, load_ff, vdd, final, netlist, where)
     return {
-        "delay_ns":    (t_out - t_in) * 1e9,
-        "slew_ns":     (t_second - t_first) * 1e9,
-        "charge_fc":   charge * 1e15,
-        "edge_fj":     edge * 1e15,
-        "body_fj":     body * 1e15,
-        "settle_ns":   None if settle is None else (settle - start) * 1e9,
-        "rows":        len(times),
+        "delay_ns":  (t_out - t_in) * 1e9,
+        "slew_ns":   (t_second - t_first) * 1e9,
+        "charge_fc": charge * 1e15,
+        **energy,
+        "rows":      len(times),
     }
 
 
-# Most of the logic's leakage is well junction current, which grows about
-# tenfold for each 60 mV of forward bias, so while VB moves between its two
-# levels the leakage is taken between the two states' own on a log scale.
-LEAKAGE_FLOOR = 1e-18
+def arc_energy(columns, arc, load_ff, vdd, final, netlist, where):
+    """Internal energy of one arc as the supplies deliver it, and its split.
+
+    The energy is VDD times VDD's net charge after the edge, less the final
+    leakage over the same span, less the load's charge where VDD charges
+    it. The final leakage is the mean supply current over the window's last
+    TAIL share. The integral runs only until the rest of the window would
+    change the energy by under CONVERGED, because at tt_027C the leakage
+    term over the whole window is four orders above the energy. The edge
+    part closes where the output crosses its 90% (rise) or 10% (fall)
+    level, and the body part is the rest. bbg_fj is the BBG's own charge
+    into VB less its final current, a figure that is never energy.
+    """
+    times = columns["time"]
+    supply = [-i for i in column(columns, "i(vdd)", where)]
+    output = column(columns, f"v({arc.output.lower()})", where)
+    start, end = EDGE_NS * 1e-9, times[-1]
+    if end <= start:
+        raise CharacteriseError(f"{where}: the run ends at {end:.6g} s, before its edge")
+
+    # final leakage, from the end of the run
+    tail_start = end - TAIL * (end - start)
+    leakage = integral(times, supply, tail_start, end) / (end - tail_start)
+
+    # energy at each row after the edge
+    load = load_ff * 1e-15 if arc.output_edge == "rise" else 0.0
+    after = next(i for i, t in enumerate(times) if t > start)
+    v_start = value_at(times, output, start)
+    moments = [start] + times[after:]
+    currents = [value_at(times, supply, start)] + supply[after:]
+    values = [v_start] + output[after:]
+    charge = [0.0]
+    for i in range(1, len(moments)):
+        charge.append(charge[-1] + (moments[i] - moments[i - 1])
+                      * ((currents[i - 1] + currents[i]) / 2 - leakage))
+    energy = [vdd * (q - load * (v - v_start)) for q, v in zip(charge, values)]
+
+    # converged where the rest of the window moves it by under CONVERGED
+    last = len(energy) - 1
+    for i in range(last, -1, -1):
+        if abs(energy[-1] - energy[i]) > CONVERGED * abs(energy[i]):
+            break
+    else:
+        i = -1
+    converged = i + 1
+    if converged >= last or moments[converged] > tail_start:
+        rest = abs(energy[-1] - energy[i]) / abs(energy[i]) if energy[i] else math.inf
+        raise CharacteriseError(f"{where}: the energy has not converged by the window's end; the window's "
+                                f"rest still changes it by {rest:.1%} at {moments[i] * 1e9:.6g} ns")
+    span = moments[converged] - start
+    total = energy[converged]
+
+    # final leakage against the operating point's
+    shift = vdd * abs(leakage - final.supply) * span
+    if shift > LEAKAGE_SHIFT * abs(total):
+        raise CharacteriseError(f"{where}: the run ends with {leakage:.6g} A of leakage and the operating point "
+                                f"gives {final.supply:.6g} A; over {span * 1e9:.6g} ns that moves the energy "
+                                f"of {total * 1e15:.4g} fJ by {shift / abs(total):.1%}")
+
+    # edge part to the output's far slew level
+    level = (SLEW_HIGH if arc.output_edge == "rise" else SLEW_LOW) * vdd
+    closed = crossing(times, output, level, arc.output_edge, start, where)
+    edge = vdd * (integral(times, supply, start, closed) - leakage * (closed - start)
+                  - load * (value_at(times, output, closed) - v_start))
+
+    # BBG's charge into VB
+    bbg = 0.0
+    if netlist.pullups:
+        pullup = [sum(row) for row in zip(*(column(columns, device_current(p), where) for p in netlist.pullups))]
+        pullup_final = integral(times, pullup, tail_start, end) / (end - tail_start)
+        bbg = vdd * (integral(times, pullup, start, moments[converged]) - pullup_final * span)
+
+    return {
+        "energy_fj":    total * 1e15,
+        "edge_fj":      edge * 1e15,
+        "body_fj":      (total - edge) * 1e15,
+        "bbg_fj":       bbg * 1e15,
+        "converged_ns": span * 1e9,
+        "leakage_a":    leakage,
+    }
 
 
-def leakage_path(columns, initial, final, netlist):
-    """Logic leakage at each row, from the two states' operating points."""
-    before = max(initial.supply - initial.pullup, LEAKAGE_FLOOR)
-    after = max(final.supply - final.pullup, LEAKAGE_FLOOR)
-    rows = len(columns["time"])
-    if not netlist.body or initial.body == final.body:
-        return [after] * rows
-    path = []
-    for vb in columns[f"v(xdut.{netlist.body})"]:
-        share = min(max((vb - initial.body) / (final.body - initial.body), 0.0), 1.0)
-        path.append(before * (after / before) ** share)
-    return path
+def pair_energy(first, second):
+    """Rise plus fall energy of one pin's two opposite arcs, in fJ.
+
+    FIRST and SECOND are measured runs of the same pin, side state, slew
+    and load with opposite input edges, in either order.
+    """
+    keys = ("pin", "side", "output")
+    if any(first["arc"][k] != second["arc"][k] for k in keys) or \
+            {first["arc"]["edge"], second["arc"]["edge"]} != {"rise", "fall"} or \
+            (first["input_ns"], first["load_ff"]) != (second["input_ns"], second["load_ff"]):
+        raise CharacteriseError(f"runs of {first['arc']} and {second['arc']} are not one pin's rise and fall "
+                                f"at one grid point")
+    return first["energy_fj"] + second["energy_fj"]
 
 
 def read_states(figures, function, netlist, where):
@@ -534,37 +642,30 @@ def run_key(deck_text, netlist):
     return digest.hexdigest()
 
 
-def characterise_cell(cell, corner, grid, folder, netlist_path=None):
-    """Tables, leakage and energies of one cell at one corner.
+def simulate(cell, function, netlist, corner, points, folder, where):
+    """Operating points and the measured POINTS of one deck.
 
     The ngspice run is kept in FOLDER under the hash of its deck and netlist,
     and is repeated only when either changed; the measurements are always
     taken again from its waveforms.
     """
-    function = functions.function_of(family_of(cell))
-    if function is None:
-        return {"cell": cell, "corner": corner.name, "runs": [], "states": {}, "minutes": 0.0,
-                "cached": False}
-    netlist = read_netlist(netlist_path or EXTRACTED / f"{cell}.spice", cell)
-    if netlist.body and not netlist.pullups:
-        raise CharacteriseError(f"{cell}: no BBG pull-up found on {netlist.body}")
-    text = deck(cell, function, netlist, corner, grid)
+    text = deck(cell, function, netlist, corner, points)
     key = run_key(text, netlist)
     folder = Path(folder)
-    runs = runs_of(function, grid)
-    where = f"{cell} at {corner.name}"
 
     # ngspice, unless this very deck has run here
     started = time.monotonic()
     key_path, figures_path = folder / "key.txt", folder / "figures.json"
     cached = (key_path.is_file() and key_path.read_text() == key and figures_path.is_file()
-              and all((folder / f"run_{n:04d}.txt").is_file() for n in range(len(runs))))
+              and all((folder / f"run_{n:04d}.txt").is_file() for n in range(len(points))))
     if cached:
         figures = json.loads(figures_path.read_text())
     else:
         key_path.unlink(missing_ok=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / NETLIST_COPY).write_text(netlist.text)
         try:
-            figures = spice.run(text, folder, expected_figures(function, netlist, len(runs)))
+            figures = spice.run(text, folder, expected_figures(function, netlist, len(points)))
         except spice.SpiceError as error:
             raise CharacteriseError(f"{where}: {error}") from None
         figures_path.write_text(json.dumps(figures))
@@ -574,23 +675,164 @@ def characterise_cell(cell, corner, grid, folder, netlist_path=None):
     states = read_states(figures, function, netlist, where)
     saved = probes(function, netlist)
     measured = []
-    for number, (arc, (s, l)) in enumerate(runs):
-        label = f"{where}, arc {arc.label}, slew {grid.slews[s]:g} ns, load {grid.loads[l]:g} fF"
-        before, after = arc.vectors()
-        columns = read_run(folder / f"run_{number:04d}.txt", saved, label, window_s(grid.slews[s]),
+    for number, point in enumerate(points):
+        label = f"{where}, arc {point.arc.label}, slew {point.slew:g} ns, load {point.load:g} fF"
+        before, after = point.arc.vectors()
+        columns = read_run(folder / f"run_{number:04d}.txt", saved, label, window_s(point.slew),
                            before, after, corner.vdd)
-        result = measure_run(columns, arc, grid.loads[l], corner.vdd, states,
-                             function, netlist, label)
-        measured.append({"arc": arc_record(arc), "slew": s, "load": l, **result})
+        result = measure_run(columns, point.arc, point.load, corner.vdd, states, function, netlist, label)
+        measured.append({"arc": arc_record(point.arc), "input_ns": point.slew, "load_ff": point.load, **result})
+    return {"states": states, "runs": measured, "cached": cached,
+            "minutes": (time.monotonic() - started) / 60}
+
+
+def characterise_cell(cell, corner, grid, folder, netlist_path=None):
+    """Tables, leakage, energies and load points of one cell at one corner.
+
+    The grid's runs and the edges that move no output are one deck in
+    FOLDER. The search for bends runs its decks in subfolders.
+    """
+    function = functions.function_of(family_of(cell))
+    if function is None:
+        return {"cell": cell, "corner": corner.name, "grid": {"slews": list(grid.slews), "loads": list(grid.loads)},
+                "runs": [], "toggles": [], "states": {}, "minutes": 0.0, "cached": False,
+                "bends": {"added": [], "misses": [], "runs": 0, "minutes": 0.0}}
+    netlist = read_netlist(netlist_path or EXTRACTED / f"{cell}.spice", cell)
+    if netlist.body and not netlist.pullups:
+        raise CharacteriseError(f"{cell}: no BBG pull-up found on {netlist.body}")
+    folder = Path(folder)
+    where = f"{cell} at {corner.name}"
+
+    # grid and blocked edges
+    table = grid_points(function, grid)
+    toggles = [Point(arc, grid.slews[0], grid.loads[0]) for arc in toggles_of(function)]
+    base = simulate(cell, function, netlist, corner, table + toggles, folder, where)
+    runs, blocked = base["runs"][:len(table)], base["runs"][len(table):]
+
+    # load points at bends
+    search = BendSearch(cell, function, netlist, corner, grid, folder, where, runs)
+    search.run()
     return {
         "cell":     cell,
         "corner":   corner.name,
-        "grid":     {"slews": list(grid.slews), "loads": list(grid.loads)},
-        "states":   {name: vars(state) for name, state in states.items()},
-        "runs":     measured,
-        "minutes":  (time.monotonic() - started) / 60,
-        "cached":   cached,
+        "grid":     {"slews": list(grid.slews), "loads": search.loads},
+        "states":   {name: vars(state) for name, state in base["states"].items()},
+        "runs":     runs + search.table_runs,
+        "toggles":  blocked,
+        "minutes":  base["minutes"] + search.minutes,
+        "cached":   base["cached"] and search.cached,
+        "bends":    {"added": sorted(set(search.loads) - set(grid.loads)), "misses": search.misses,
+                     "runs": search.count, "minutes": search.minutes},
     }
+
+
+# ------------------------------------------------------------------------------
+# Load points at bends
+# ------------------------------------------------------------------------------
+
+QUANTITIES = {"delay_ns": "delay", "slew_ns": "slew"}
+
+
+class BendSearch:
+    """Load points where a delay or slew table of one cell bends.
+
+    On the fastest and slowest slew rows, every arc is simulated at the
+    midpoint of each load interval. Where linear interpolation misses a
+    midpoint by more than bends.MISS, the interval is halved toward its bend,
+    one deck a halving, and a load point is added at the bend, with every
+    arc's runs at every slew. The new intervals' midpoints are checked again,
+    until none misses or the template holds bends.MOST_LOADS loads.
+    """
+
+    def __init__(self, cell, function, netlist, corner, grid, folder, where, runs):
+        self.cell, self.function, self.netlist, self.corner = cell, function, netlist, corner
+        self.grid, self.folder, self.where = grid, Path(folder), where
+        self.rows = (grid.slews[0], grid.slews[-1])
+        self.loads = list(grid.loads)
+        self.samples = [run for run in runs if run["input_ns"] in self.rows]
+        self.table_runs = []
+        self.misses = []
+        self.count = 0
+        self.minutes = 0.0
+        self.cached = True
+        self.decks = 0
+
+    def simulate(self, points, name):
+        self.decks += 1
+        result = simulate(self.cell, self.function, self.netlist, self.corner, points,
+                          self.folder / f"{self.decks:02d}_{name}", self.where)
+        self.count += len(points)
+        self.minutes += result["minutes"]
+        self.cached = self.cached and result["cached"]
+        return result["runs"]
+
+    def middles(self, intervals):
+        arcs = arcs_of(self.function)
+        return [Point(arc, slew, bends.midpoint(low, high)) for arc in arcs for slew in self.rows
+                for low, high in intervals]
+
+    def series(self):
+        """Values along each outer row: {(arc, slew, quantity): {load: value}}."""
+        found = {}
+        for run in self.samples:
+            arc = arc_from_record(run["arc"])
+            for quantity in QUANTITIES:
+                found.setdefault((arc, run["input_ns"], quantity), {})[run["load_ff"]] = run[quantity]
+        return found
+
+    def find_misses(self):
+        series = self.series()
+        found = []
+        for key, values in series.items():
+            missed, unknown = bends.interval_misses(values, self.loads)
+            if unknown:
+                raise CharacteriseError(f"{self.where}: no midpoint run of {key[0].label} at {key[1]:g} ns "
+                                        f"between {unknown[0][0]:g} and {unknown[0][1]:g} fF")
+            found += [(key, low, high, error) for low, high, error in missed]
+        return series, found
+
+    def run(self):
+        self.samples += self.simulate(self.middles(list(zip(self.loads, self.loads[1:]))), "middles")
+        while True:
+            series, missed = self.find_misses()
+            if not missed:
+                return
+            room = bends.MOST_LOADS - len(self.loads)
+            if room <= 0:
+                break
+
+            # worst miss of each interval, worst intervals first
+            worst = {}
+            for key, low, high, error in missed:
+                if error > worst.get((low, high), (0.0, None))[0]:
+                    worst[(low, high)] = (error, key)
+            chosen = sorted(worst.items(), key=lambda item: -item[1][0])[:room]
+            brackets = [(key, bends.Bracket.around(series[key], self.loads, low, high))
+                        for (low, high), (_, key) in chosen]
+
+            # halvings toward each bend
+            while not all(bracket.done for _, bracket in brackets):
+                points = [Point(key[0], key[1], bracket.probe()) for key, bracket in brackets]
+                for (key, bracket), run in zip(brackets, self.simulate(points, "halving")):
+                    bracket.take(run["load_ff"], run[key[2]])
+                    self.samples.append(run)
+
+            # every arc at every slew on the new loads, and the new midpoints
+            added = sorted({bracket.bend() for _, bracket in brackets} - set(self.loads))
+            if not added:
+                break
+            self.loads = sorted(self.loads + added)
+            table = [Point(arc, slew, load) for arc in arcs_of(self.function)
+                     for slew in self.grid.slews for load in added]
+            around = sorted({pair for load in added for pair in zip(self.loads, self.loads[1:]) if load in pair})
+            runs = self.simulate(table + self.middles(around), "loads")
+            self.table_runs += runs[:len(table)]
+            self.samples += [run for run in runs if run["input_ns"] in self.rows]
+
+        # what still misses once the template is full
+        self.misses = [{"arc": key[0].label, "quantity": QUANTITIES[key[2]], "input_ns": key[1],
+                        "low_ff": low, "high_ff": high, "miss": error}
+                       for key, low, high, error in missed]
 
 
 def arc_record(arc):
@@ -607,26 +849,42 @@ def arc_from_record(record):
 # Library
 # ------------------------------------------------------------------------------
 
-def characterise(cells, corners, root=RUNS, progress=print):
-    """Every cell at every corner, one ngspice run each, over the allowed cores."""
+def characterise(cells, corners, root=RUNS, progress=print, netlists=None):
+    """Every cell at every corner, one ngspice run each, over the allowed cores.
+
+    NETLISTS maps a cell to its extracted netlist, by default the one that
+    signoff extract writes into build/extracted.
+    """
+    netlists = netlists or {}
     jobs = [(cell, corner) for corner in corners for cell in cells]
     results = {}
     started = time.monotonic()
     done = 0
     with ThreadPoolExecutor(max_workers=spice.workers(len(jobs))) as pool:
         futures = {pool.submit(characterise_cell, cell, spice.CORNERS[corner], GRIDS[corner],
-                               Path(root) / corner / cell): (cell, corner)
+                               Path(root) / corner / cell, netlists.get(cell)): (cell, corner)
                    for cell, corner in jobs}
         for future in as_completed(futures):
             cell, corner = futures[future]
             result = future.result()
             results[(cell, corner)] = result
             done += 1
-            arcs = len({json.dumps(r["arc"]) for r in result.get("runs", [])})
-            source = "cached" if result.get("cached") else f"{result['minutes']:.2f} min"
-            progress(f"char: {done}/{len(jobs)} {cell} {corner}: {arcs} arcs, {source}, "
+            progress(f"char: {done}/{len(jobs)} {cell} {corner}: {progress_line(result)}, "
                      f"{(time.monotonic() - started) / 60:.2f} min in all")
     return results
+
+
+def progress_line(result):
+    """Arcs, runs and minutes of one cell at one corner, bends apart."""
+    arcs = len({json.dumps(r["arc"]) for r in result["runs"]})
+    if not arcs:
+        return "no arcs"
+    bend = result["bends"]
+    added = ", ".join(f"{load:g}" for load in bend["added"])
+    added = f"{added} fF added" if added else "none added"
+    source = "cached" if result["cached"] else f"{result['minutes']:.2f} min"
+    return (f"{arcs} arcs, {source}; bends: {bend['runs']} runs in {bend['minutes']:.2f} min, "
+            f"{added}, {len(bend['misses'])} misses left")
 
 
 
@@ -635,17 +893,36 @@ def characterise(cells, corners, root=RUNS, progress=print):
 # Tables
 # ------------------------------------------------------------------------------
 
-def _grid_table(runs, grid, key):
+def cell_grid(result):
+    """The grid of one cell's tables, with its own load points."""
+    return Grid(slews=tuple(result["grid"]["slews"]), loads=tuple(result["grid"]["loads"]))
+
+
+def _grid_runs(runs, grid, where):
+    """RUNS of one arc placed on GRID, by their slew and load."""
     table = [[None] * len(grid.loads) for _ in grid.slews]
     for run in runs:
-        table[run["slew"]][run["load"]] = run[key]
-    if any(value is None for row in table for value in row):
-        raise CharacteriseError("a grid point has no run")
+        try:
+            s, l = grid.slews.index(run["input_ns"]), grid.loads.index(run["load_ff"])
+        except ValueError:
+            raise CharacteriseError(f"{where}: a run at {run['input_ns']:g} ns and {run['load_ff']:g} fF "
+                                    f"is off the grid") from None
+        table[s][l] = run
+    if any(run is None for row in table for run in row):
+        raise CharacteriseError(f"{where}: a grid point has no run")
     return table
 
 
+def _values(placed, key):
+    return [[run[key] for run in row] for row in placed]
+
+
 def timing_groups(result, grid):
-    """Liberty timing groups of one cell: tables of the slowest allowed side state."""
+    """Liberty timing groups of one cell: tables of the slowest allowed side state.
+
+    Each energy is that of the side state whose energy is greatest at that
+    grid point, with that same run's split into its edge and body parts.
+    """
     groups = {}
     for run in result["runs"]:
         arc = arc_from_record(run["arc"])
@@ -663,27 +940,47 @@ def timing_groups(result, grid):
             if not states:
                 raise CharacteriseError(f"{result['cell']}: {pin} to {output} when {when or 'always'} "
                                         f"has no output {output_edge}")
-            entry[delay] = slowest({side: _grid_table(runs, grid, "delay_ns") for side, runs in states.items()})
-            entry[transition] = slowest({side: _grid_table(runs, grid, "slew_ns") for side, runs in states.items()})
-            energies = {side: _grid_table([dict(r, total=r["edge_fj"] + r["body_fj"]) for r in runs], grid, "total")
-                        for side, runs in states.items()}
-            entry[energy] = slowest(energies)
-            entry[energy.replace("energy", "body")] = slowest(
-                {side: _grid_table(runs, grid, "body_fj") for side, runs in states.items()})
+            where = f"{result['cell']} at {result['corner']}, {pin} to {output} {output_edge}"
+            placed = {side: _grid_runs(runs, grid, where) for side, runs in states.items()}
+            entry[delay] = slowest({side: _values(table, "delay_ns") for side, table in placed.items()})
+            entry[transition] = slowest({side: _values(table, "slew_ns") for side, table in placed.items()})
+            greatest = [[max((table[s][l] for table in placed.values()), key=lambda run: run["energy_fj"])
+                         for l in range(len(grid.loads))] for s in range(len(grid.slews))]
+            entry[energy] = _values(greatest, "energy_fj")
+            entry[energy.replace("energy", "split")] = greatest
         found.append(entry)
     return found
 
 
 def pin_capacitances(function, result, vdd):
-    """Charge over swing of each input, in fF, over its arcs' whole windows."""
+    """Charge over swing of each input, in fF, over its side states and edges.
+
+    Each side state's figure for an edge is the mean over that edge's runs,
+    the edges that move no output included. Liberty gives the geometric
+    mean of the least and greatest state, which lies within a factor of
+    CAPACITANCE_FACTOR of every state when any figure does.
+    """
     pins = {}
     for pin in function.inputs:
-        rise = [abs(r["charge_fc"]) / vdd for r in result["runs"] if r["arc"]["pin"] == pin and r["arc"]["edge"] == "rise"]
-        fall = [abs(r["charge_fc"]) / vdd for r in result["runs"] if r["arc"]["pin"] == pin and r["arc"]["edge"] == "fall"]
-        if not rise or not fall:
-            raise CharacteriseError(f"{result['cell']}: input {pin} has no arc to measure its capacitance")
-        pins[pin] = {"rise": sum(rise) / len(rise), "fall": sum(fall) / len(fall)}
-        pins[pin]["both"] = (pins[pin]["rise"] + pins[pin]["fall"]) / 2
+        states = {}
+        for run in result["runs"] + result["toggles"]:
+            if run["arc"]["pin"] == pin:
+                key = (json.dumps(run["arc"]["side"]), run["arc"]["edge"])
+                states.setdefault(key, []).append(abs(run["charge_fc"]) / vdd)
+        means = {key: sum(values) / len(values) for key, values in states.items()}
+        by_edge = {edge: [value for (_, e), value in means.items() if e == edge] for edge in ("rise", "fall")}
+        if not by_edge["rise"] or not by_edge["fall"]:
+            raise CharacteriseError(f"{result['cell']}: input {pin} has no run to measure its capacitance")
+        least, most = min(means.values()), max(means.values())
+        figure = math.sqrt(least * most)
+        pins[pin] = {
+            "rise":   math.sqrt(min(by_edge["rise"]) * max(by_edge["rise"])),
+            "fall":   math.sqrt(min(by_edge["fall"]) * max(by_edge["fall"])),
+            "both":   figure,
+            "least":  least,
+            "most":   most,
+            "factor": most / figure,
+        }
     return pins
 
 
@@ -696,9 +993,11 @@ def leakage_states(function, result, vdd):
     return leakage
 
 
-def cell_entry(cell, function, result, grid, vdd, area):
+def cell_entry(cell, function, result, vdd, area):
+    grid = cell_grid(result)
     if function is None:
-        return {"name": cell, "area": area, "function": None, "pins": {}, "leakage": {}, "timing": []}
+        return {"name": cell, "area": area, "function": None, "pins": {}, "leakage": {}, "timing": [],
+                "grid": grid, "bends": result["bends"]}
     return {
         "name":      cell,
         "area":      area,
@@ -706,6 +1005,8 @@ def cell_entry(cell, function, result, grid, vdd, area):
         "pins":      pin_capacitances(function, result, vdd),
         "leakage":   leakage_states(function, result, vdd),
         "timing":    timing_groups(result, grid),
+        "grid":      grid,
+        "bends":     result["bends"],
     }
 
 
@@ -727,29 +1028,61 @@ def area_from_lef(path, cell):
 
 
 def body_report(corner, entries):
-    """Body part of each arc's energy at every grid point, as CSV rows."""
-    lines = [f"# Body part of the internal energy at {corner.name}, fJ; written by safebody.characterise",
-             "cell,output,pin,when,output_edge,slew_index,load_index,body_fj,total_fj"]
+    """Each arc's energy, its edge and body parts and the BBG's charge, as CSV."""
+    lines = [f"# Internal energy at {corner.name} split into its edge and body parts, and the BBG's charge "
+             f"into VB times VDD, which is no part of it, in fJ; written by safebody.characterise",
+             "cell,output,pin,when,output_edge,slew_ns,load_ff,edge_fj,body_fj,total_fj,bbg_fj"]
     for entry in entries:
+        grid = entry["grid"]
         for group in entry["timing"]:
             for edge in ("rise", "fall"):
-                for s, row in enumerate(group[f"{edge}_body"]):
-                    for l, value in enumerate(row):
-                        total = group[f"{edge}_energy"][s][l]
-                        lines.append(f"{entry['name']},{group['output']},{group['pin']},{group['when']},"
-                                     f"{edge},{s},{l},{value:.4g},{total:.4g}")
+                for s, row in enumerate(group[f"{edge}_split"]):
+                    for l, run in enumerate(row):
+                        lines.append(f"{entry['name']},{group['output']},{group['pin']},{group['when']},{edge},"
+                                     f"{grid.slews[s]:g},{grid.loads[l]:g},{run['edge_fj']:.4g},"
+                                     f"{run['body_fj']:.4g},{run['energy_fj']:.4g},{run['bbg_fj']:.4g}")
     return "\n".join(lines) + "\n"
 
 
-def specify_delays(entry):
-    """Specify rows of one cell at the stated grid point of its tables."""
-    s, l = SPECIFY_POINT
+def checks_report(corner, entries):
+    """Load points added at bends, misses left, and pin capacitance spreads."""
+    lines = [f"# Load points at bends and pin capacitance over side states at {corner.name}; written by "
+             f"safebody.characterise. A bend row gives a midpoint's interpolation miss in percent, a "
+             f"capacitance row the factor between Liberty's figure and its farthest side state.",
+             "cell,check,item,value,limit,met"]
+    for entry in entries:
+        if entry["function"] is None:
+            continue
+        name, bend = entry["name"], entry["bends"]
+        added = " ".join(f"{load:g}" for load in bend["added"])
+        added = f"{added} fF added" if added else "none added"
+        lines.append(f"{name},loads,{added},{len(entry['grid'].loads)},{bends.MOST_LOADS},yes")
+        for miss in bend["misses"]:
+            item = (f"{miss['arc']} {miss['quantity']} at {miss['input_ns']:g} ns "
+                    f"between {miss['low_ff']:g} and {miss['high_ff']:g} fF")
+            lines.append(f"{name},bend,{item},{miss['miss'] * 100:.1f},{bends.MISS * 100:g},no")
+        for pin, figures in entry["pins"].items():
+            met = "yes" if figures["factor"] <= CAPACITANCE_FACTOR else "no"
+            lines.append(f"{name},capacitance,{pin} {figures['least']:.4g} to {figures['most']:.4g} fF,"
+                         f"{figures['factor']:.3f},{CAPACITANCE_FACTOR:g},{met}")
+    return "\n".join(lines) + "\n"
+
+
+def specify_delays(entry, typical):
+    """Specify rows of one cell at the stated grid point of the corner's grid."""
+    base = GRIDS[typical]
+    slew, load = base.slews[SPECIFY_POINT[0]], base.loads[SPECIFY_POINT[1]]
+    s, l = entry["grid"].slews.index(slew), entry["grid"].loads.index(load)
     return [(group["when"], group["pin"], group["output"], group["cell_rise"][s][l], group["cell_fall"][s][l])
             for group in entry["timing"]]
 
 
-def write_views(cells, corners, results, cells_folder, lib_folder, typical="tt_027C"):
-    """Liberty and body report of each corner, and Verilog from the typical one."""
+def write_views(cells, corners, results, cells_folder, lib_folder, typical="tt_027C", library=LIBRARY):
+    """Liberty and its two reports for each corner, and Verilog from the typical one.
+
+    Each corner's files are named LIBRARY_CORNER.lib, LIBRARY_CORNER.body.csv
+    and LIBRARY_CORNER.checks.csv.
+    """
     lib_folder = Path(lib_folder)
     lib_folder.mkdir(parents=True, exist_ok=True)
     written = []
@@ -759,12 +1092,14 @@ def write_views(cells, corners, results, cells_folder, lib_folder, typical="tt_0
         for cell in cells:
             function = functions.function_of(family_of(cell))
             area = area_from_lef(Path(cells_folder) / f"{cell}.lef", cell)
-            entries.append(cell_entry(cell, function, results[(cell, corner_name)], grid, corner.vdd, area))
-        name = f"{LIBRARY}_{corner_name}"
+            entries.append(cell_entry(cell, function, results[(cell, corner_name)], corner.vdd, area))
+        name = f"{library}_{corner_name}"
         written.append(write_library(lib_folder / f"{name}.lib", name, corner, grid, entries))
-        path = lib_folder / f"{name}.body.csv"
-        path.write_text(body_report(corner, entries))
-        written.append(path)
+        for suffix, text in ((".body.csv", body_report(corner, entries)),
+                             (".checks.csv", checks_report(corner, entries))):
+            path = lib_folder / f"{name}{suffix}"
+            path.write_text(text)
+            written.append(path)
         if corner_name != typical:
             continue
         slew, load = GRIDS[typical].slews[SPECIFY_POINT[0]], GRIDS[typical].loads[SPECIFY_POINT[1]]
@@ -775,7 +1110,7 @@ def write_views(cells, corners, results, cells_folder, lib_folder, typical="tt_0
                 continue
             topology = circuits.topology(family_of(entry["name"]), drive_of(entry["name"]))
             path = Path(cells_folder) / f"{entry['name']}.v"
-            path.write_text(verilog_text(topology, specify_delays(entry), note))
+            path.write_text(verilog_text(topology, specify_delays(entry, typical), note))
             written.append(path)
     return written
 

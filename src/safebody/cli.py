@@ -17,6 +17,10 @@ def _drives(text):
         raise argparse.ArgumentTypeError(f"drives are whole numbers separated by commas, not {text!r}")
 
 
+def _corners(text):
+    return () if text == "none" else _names(text)
+
+
 def _names(text):
     names = [part for part in text.split(",") if part]
     if not names:
@@ -31,6 +35,8 @@ def main(argv=None):
     gen.add_argument("family", help="cell family, such as inv or tap")
     gen.add_argument("--drive", type=_drives, default=[1], help="drives, such as 1 or 1,2,4")
     gen.add_argument("--out", default="build/cells", help="folder for the views")
+    gen.add_argument("--corners", type=_corners, default=cells.DEFAULT_CORNERS,
+                     help="corners of the Liberty files, such as tt_027C, or none")
     char = commands.add_parser("char", help="characterise built cells and write Liberty")
     char.add_argument("--corners", type=_names, default=["tt_027C", "ss_m40C"], help="corners, such as tt_027C")
     char.add_argument("--cells", type=_names, default=CENTRAL, help="cells by full name")
@@ -67,12 +73,26 @@ def main(argv=None):
 
     if args.command == "gen":
         try:
+            corners = cells.corner_names(args.corners)
             built = [cells.cell(args.family, drive) for drive in args.drive]
         except (ValueError, KeyError) as error:
             print(f"safebody: {error}", file=sys.stderr)
             return 2
-        for cell in built:
-            for path in cell.write(args.out):
+        views = [path for cell in built for path in cell.write(args.out, corners=())]
+        for path in views:
+            print(path)
+        if not corners:
+            print("gen: no Liberty written, because of --corners none")
+            return 0
+        try:
+            written = cells.write_liberty([cell.name for cell in built], args.out, corners,
+                                          library=f"{characterise.LIBRARY}_{args.family}")
+        except (cells.LibertyError, characterise.CharacteriseError, spice.SpiceError,
+                ValueError, KeyError) as error:
+            print(f"safebody: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            if path not in views:
                 print(path)
     return 0
 

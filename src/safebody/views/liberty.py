@@ -31,6 +31,7 @@ def library_text(name, corner, grid, cells):
     (input name to capacitance in fF), leakage (when to nW), and timing, a
     list of groups with output, pin, when, sense and the tables cell_rise,
     cell_fall, rise_transition, fall_transition, rise_energy, fall_energy.
+    A cell whose grid differs from GRID gets templates of its own.
     """
     lines = [
         f"/* {name}: safebody cells at {corner.name} */",
@@ -70,26 +71,44 @@ def library_text(name, corner, grid, cells):
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         f"  default_max_transition : {max(grid.slews):g};",
-        "  lu_table_template (delay_template) {",
+    ]
+    lines += _templates("delay_template", "energy_template", grid)
+    for cell in cells:
+        own = cell.get("grid", grid)
+        if own != grid:
+            lines += _templates(*template_names(cell["name"]), own)
+    for cell in cells:
+        own = cell.get("grid", grid)
+        names = template_names(cell["name"]) if own != grid else ("delay_template", "energy_template")
+        lines += _cell(cell, own, names)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def template_names(cell):
+    """Delay and energy templates of a cell with load points of its own."""
+    return f"{cell}_delay", f"{cell}_energy"
+
+
+def _templates(delay, energy, grid):
+    return [
+        f"  lu_table_template ({delay}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{_numbers(grid.slews)}\");",
         f"    index_2 (\"{_numbers(grid.loads)}\");",
         "  }",
-        "  power_lut_template (energy_template) {",
+        f"  power_lut_template ({energy}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{_numbers(grid.slews)}\");",
         f"    index_2 (\"{_numbers(grid.loads)}\");",
         "  }",
     ]
-    for cell in cells:
-        lines += _cell(cell, grid)
-    lines.append("}")
-    return "\n".join(lines) + "\n"
 
 
-def _cell(cell, grid):
+def _cell(cell, grid, templates):
+    delay, energy = templates
     lines = ["", f"  cell ({cell['name']}) {{", f"    area : {cell['area']:.4f};"]
     if cell["function"] is None:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
@@ -129,12 +148,12 @@ def _cell(cell, grid):
                       f"        timing_sense : {group['sense']};", "        timing_type : combinational;"]
             lines += when
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += _table(table, "delay_template", group[table], 8)
+                lines += _table(table, delay, group[table], 8)
             lines.append("      }")
             lines += ["      internal_power () {", f"        related_pin : \"{group['pin']}\";"]
             lines += when
-            lines += _table("rise_power", "energy_template", group["rise_energy"], 8)
-            lines += _table("fall_power", "energy_template", group["fall_energy"], 8)
+            lines += _table("rise_power", energy, group["rise_energy"], 8)
+            lines += _table("fall_power", energy, group["fall_energy"], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -214,6 +233,42 @@ def read_tables(path):
                 group["tables"].setdefault(group["current"], []).append(numbers)
     if stack:
         raise ValueError(f"{path}: unbalanced braces")
+    return found
+
+
+TEMPLATE_GROUP = re.compile(r"lu_table_template\s*\(\s*(\w+)\s*\)\s*\{([^}]*)\}")
+INDEX          = re.compile(r'index_(\d)\s*\(\s*"([^"]*)"\s*\)')
+DELAY_TABLE    = re.compile(r"\b(?:cell_rise|cell_fall|rise_transition|fall_transition)\s*\(\s*(\w+)\s*\)")
+
+
+def read_indices(path):
+    """Slew and load indices of each cell's delay tables, by its template.
+
+    Returns {cell: (slews, loads)}; a cell whose tables name a missing
+    template, or name more than one, is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"Liberty file {path} is missing")
+    text = _plain(path.read_text())
+    templates = {}
+    for name, body in TEMPLATE_GROUP.findall(text):
+        indices = dict(INDEX.findall(body))
+        try:
+            templates[name] = tuple([float(v) for v in indices[n].split(",")] for n in ("1", "2"))
+        except (KeyError, ValueError):
+            raise ValueError(f"{path}: template {name} has no readable index_1 and index_2") from None
+    found = {}
+    cells = re.split(r"^\s*cell\s*\(", text, flags=re.M)[1:]
+    for block in cells:
+        cell = block.split(")", 1)[0].strip()
+        used = set(DELAY_TABLE.findall(block))
+        if not used:
+            continue
+        if len(used) != 1 or not used <= set(templates):
+            raise ValueError(f"{path}: cell {cell}'s delay tables name the templates {sorted(used)}, "
+                             f"not one of {sorted(templates)}")
+        found[cell] = templates[used.pop()]
     return found
 
 

@@ -31,11 +31,13 @@ The package is also used from the shell or from Python.
     from safebody import cells
     cells.xor2(drive=1).write("build/cells")
 
+`safebody gen` writes GDS, CDL, LEF and Verilog for each drive, extracts the cells with `signoff extract` into `OUT/extracted`, characterises them and writes one Liberty file for each corner, `safebody_FAMILY_CORNER.lib`, with its two reports of section 3. `Cell.write` does the same for one cell, as `CELL_CORNER.lib`. `--corners` picks the corners, tt_027C and ss_m40C by default, and `--corners none` writes the views alone and says so, as `make lib` does before it characterises the whole library. A drive that does not exist is refused, naming the drives that do, before anything is written. The ngspice runs are kept under the project's `build/char`, so a cell that `make lib` has characterised is not simulated again. A cell must be listed in the [library] of `signoff/safebody.toml` for `signoff extract` to take it.
+
 `make views` copies the built LEF, CDL, Verilog and Liberty views into `lef/`, `cdl/`, `verilog/` and `lib/`, and the fitted table into `doc/model/`, where they are committed and compared with each rebuilt one.
 
 ## 3. Liberty
 
-`safebody char` runs one ngspice deck for each cell and corner, with one thread, in its own folder under `build/char`, over the cores that the process may run on. A run is kept under the hash of its deck and netlist and is repeated only when either changed. It prints one progress line for each cell and corner.
+`safebody char` runs the ngspice decks of each cell and corner, with one thread each, in the cell's own folder under `build/char`, over the cores that the process may run on. Each deck includes a copy of the extracted netlist in its folder, and a run is kept under the hash of its deck and netlist and is repeated only when either changed. It prints one progress line for each cell and corner, which gives the bend search's runs and minutes apart.
 
 The tables are NLDM, input slew by output load, with delay at 50% and slew from 10% to 90%. The input is a straight ramp, and every arc starts from the operating point of the vector before its edge, with the body settled. Each input edge is followed by a window of 8 ms, which covers VB's settling at ss_m40C and equals signoff's `step_ns`. The index values of each corner are these.
 
@@ -44,7 +46,20 @@ The tables are NLDM, input slew by output load, with delay at 50% and slew from 
 | tt_027C | 2, 8, 32, 128, 512 | 7, 14, 28, 56, 112 |
 | ss_m40C | 160, 640, 2560, 10240, 40960 | 7, 14, 28, 56, 112 |
 
-Every input has its capacitance as charge over swing over the whole window, every input state its leakage, and every arc its internal energy, the edge part plus the body part of "safebody architecture", section 7. `lib/safebody_CORNER.body.csv` gives the body part on its own. The Verilog models' specify delays are those of the tt_027C tables at 8 ns and 14 fF.
+A table may bend between two loads. On the fastest and slowest slew rows, every arc is also simulated at the midpoint of each load interval. Where linear interpolation misses a midpoint by more than 5%, the interval is halved four times toward its bend, and a load point is added there with every arc's runs at every slew. The new intervals' midpoints are checked in turn, until none misses or the cell holds 10 loads. A cell with added loads has templates of its own, named after it, and keeps the corner's loads among its own.
+
+Every input state has its leakage. Every input has its charge over swing over the whole window, taken for each side state and edge, the edges that move no output included. Liberty gives the geometric mean of the least and greatest state, which lies within a factor of 1.35 of every state wherever any figure can.
+
+Every arc has its internal energy as the supplies deliver it. It is VDD times VDD's net charge after the edge, less the final state's leakage over the same span, less the load's charge where VDD charges the load. The final leakage is the mean supply current over the window's last 5%. The integral runs only until the rest of the window would change the energy by less than 1%, since at tt_027C the leakage over the whole window is three to four orders above the energy. A run whose energy is still moving in the window's last 5%, or whose final leakage differs from the operating point's by enough to move the energy by 1%, is refused. An output fall may have a negative energy where its final state leaks more than the state before it.
+
+Each corner has two reports beside its Liberty file, which `make views` copies into `lib/`. The following table gives them.
+
+| file | holds |
+|---|---|
+| safebody_CORNER.body.csv | each arc's energy at every grid point, its edge part to the output's 90% (rise) or 10% (fall) level, its body part, the rest, and the BBG's own charge into VB times VDD, which is no part of the energy |
+| safebody_CORNER.checks.csv | each cell's added loads, every midpoint that still misses 5%, and each pin's spread over its side states against the factor of 1.35 |
+
+Every unmet row of a checks report stands in `signoff/pending`. The Verilog models' specify delays are those of the tt_027C tables at 8 ns and 14 fF.
 
 ## 4. Body-bias model
 
