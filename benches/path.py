@@ -62,9 +62,12 @@ AGREEMENT  = 1e-6
 # of the ramp.
 PLACEMENT  = 0.01
 
-# OpenSTA's reports round each figure to three decimals, so an arrival may
-# sit a few ps before the previous one plus the delay.
-ROUNDING   = 0.01                                # ns
+# OpenSTA keeps each delay and arrival as a single-precision float, whose step
+# at an arrival of 320,000 ns is 0.04 ns, and its reports round each figure to
+# three decimals, so an arrival may sit that much before the previous one
+# plus the delay.
+ROUNDING   = 0.01                                # ns, the reports' decimals
+SINGLE     = 2.0 ** -22                          # two steps of a float's 24-bit significand
 
 PATH_KEYS  = ("corner", "derated", "startpoint", "start_edge", "endpoint", "input_slew_ns",
               "output_load_ff", "arrival_ns", "stages")
@@ -206,6 +209,11 @@ def read_path(source, corner, derated):
     return path
 
 
+def rounding(arrival_ns):
+    """How far OpenSTA's rounding may put ARRIVAL_NS before its exact sum."""
+    return ROUNDING + SINGLE * abs(arrival_ns)
+
+
 def check_chain(path):
     """Each stage's input edge is the previous output's, and the figures follow each other."""
     where = str(path.source)
@@ -217,11 +225,11 @@ def check_chain(path):
             source = "start_edge" if number == 1 else f"stage {number - 1}'s output_edge"
             raise BenchError(f"{where} stage {number} {stage.instance}: input_edge {stage.arc.edge} "
                              f"does not follow {source} {edge}")
-        if stage.arrival_ns < arrival + stage.delay_ns - ROUNDING:
+        if stage.arrival_ns < arrival + stage.delay_ns - rounding(stage.arrival_ns):
             raise BenchError(f"{where} stage {number} {stage.instance}: arrival_ns {stage.arrival_ns} is "
                              f"before the previous arrival {arrival} plus delay_ns {stage.delay_ns}")
         edge, arrival = stage.arc.output_edge, stage.arrival_ns
-    if path.arrival_ns < arrival - ROUNDING:
+    if path.arrival_ns < arrival - rounding(path.arrival_ns):
         raise BenchError(f"{where}: arrival_ns {path.arrival_ns} is before the last stage's {arrival}")
     if not math.isclose(path.stages[-1].pin_ff, path.port_ff, rel_tol=1e-6):
         raise BenchError(f"{where}: the last stage's next_pin_ff {path.stages[-1].pin_ff} is not "

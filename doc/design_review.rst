@@ -168,7 +168,7 @@ The characterisation of the five central cells found nine more, entered with the
      - The characteriser first took a BBG pull-up's id as its current into VB when VB was the drain and as the opposite when VB was the source. ngspice gives a pfet's id positive from its higher terminal whichever it calls the drain, so inv_1 with its pull-up's drain and source exchanged in the netlist read -2.41 fJ of body energy for the output rise instead of 2.41 fJ. Magic names VB the drain in every extracted cell today, so no table was wrong.
      - low
      - A pull-up's id counts as its current from VDD into VB in either naming.
-     - ``tests/test_library_views.py::test_pull_up_named_either_way_gives_the_same_body_part``.
+     - ``tests/test_library_views.py::test_pull_up_named_either_way_gives_the_same_bbg_charge``, on the BBG charge that the body report now gives apart.
    * - E6
      - The characteriser took each operating point's supply current from ngspice's echo, which keeps six digits. xnor2_1's B rise to Y fall when !A, at tt_027C, 8 ns and 7 fF, has an energy of 0.045 fJ that converges only after 932 us, and over that span the echo's rounding of its 9.74 nA leakage moved the energy by 1.5%, so the run was refused.
      - low
@@ -190,7 +190,7 @@ The characterisation of the five central cells found nine more, entered with the
      - The history bench and the Verilog writer find the grid point by its slew and load in the cell's own template.
      - ``tests/test_history.py::test_liberty_delay_of_a_cell_with_load_points_of_its_own`` and ``tests/test_library_views.py::test_specify_rows_follow_the_timing_groups``.
 
-The comparator block found five more, entered with the prefix B.
+The comparator block found six more, entered with the prefix B.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +226,11 @@ The comparator block found five more, entered with the prefix B.
      - high
      - ``derates`` in ``benches/history.py`` takes, for each cell and input edge, the greatest ratio over the arcs whose input makes that edge, so arcs of both senses from one input edge share the greater value.
      - ``tests/test_block_timing.py::test_opensta_derates_by_the_input_edge`` runs OpenSTA on one inv_1 and requires its output fall to take the rise derate. ``tests/test_history.py`` requires the keying, with two arcs of opposite senses from one input edge.
+   * - B6
+     - The path bench required each OpenSTA arrival to be at least the previous arrival plus the stage's delay, less 0.01 ns for the reports' three decimals. OpenSTA keeps delays as single-precision floats, whose step at 320,000 ns is 0.04 ns. After the Liberty of findings E3, E7 and E8, the derated worst path at ss_m40C read 320245.656 ns at inv_1 l3_g0_not_equal, 0.016 ns before 248938.547 plus 71307.125 ns, and ``make path`` stopped in the fresh-clone ``.ci/run`` of commit dd1b5e0.
+     - low
+     - The bench allows 0.01 ns plus two steps of a float's 24-bit significand at the arrival's size.
+     - ``tests/test_path_bench.py`` reads that path from ``tests/cases/path/single`` and puts an arrival just inside and just past the allowance.
 
 The body-bias model found four more, entered with the prefix M. Its figures are in section 5.10.
 
@@ -714,3 +719,99 @@ inv_1's output fall at ss_m40C decides the history row, 9,307 ns right after ful
 --------------------
 
 The figures of findings M1, M3 and M4 come from runs on commit 973126a, from the project's root, after ``make lib``. The body levels are those of "safebody body-bias model", section 4.3, printed by ``PYTHONPATH=src .venv/bin/python benches/bbg.py --corner CORNER`` at tt_027C, ss_m40C, tt_125C and ss_125C. The delay ratios are those of its section 5.2, printed by ``PYTHONPATH=src .venv/bin/python benches/thesis.py --corner tt_027C --vdd 0.4``. The closed form's on-device VDS is the bench's printed column at each corner, and the factor 1 - exp(-VDS/VT) at that VDS gives the current ratios of finding M1. The fit's RMS errors are those of its section 3, written by ``PYTHONPATH=src .venv/bin/python -m safebody.cli fit``, and they range from 0.149 to 0.757 in ln(I), the greatest for pfet_01v8 at ss_m40C. The averages of finding M3 are over the weak-inversion points of the tt_027C sweep of nfet_01v8_lvt at each body bias, against the fitted table.
+
+5.11 Energy, bends and pin capacitance
+--------------------------------------
+
+The energies of finding E3 are the rise plus fall of each cell's pin at the first grid point, 2 ns and 7 fF at tt_027C and 160 ns and 7 fF at ss_m40C, in the side state that signoff's arcs check picks. The Liberty figures are those of ``make liberty`` on commit dd1b5e0, and the supply figures are those that ``signoff run signoff/safebody.toml --only arcs,liberty -v`` printed for the same files. The following table gives them in fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - tt_027C, Liberty
+     - tt_027C, supplies
+     - ss_m40C, Liberty
+     - ss_m40C, supplies
+   * - safebody__inv_1, A
+     - 1.810
+     - 1.811
+     - 3.076
+     - 3.085
+   * - safebody__xor2_1, A
+     - 6.046
+     - 6.099
+     - 12.62
+     - 12.71
+   * - safebody__xnor2_1, A
+     - 5.929
+     - 5.954
+     - 12.34
+     - 12.44
+   * - safebody__gt1_1
+     - 5.795 (B)
+     - 5.839 (B)
+     - 8.401 (A)
+     - 8.467 (A)
+
+In the ``.ci/run`` on a fresh clone of commit dd1b5e0, under ``taskset -c 0,1``, the char step took 7.52 minutes. The following table gives each cell's minutes, with the bend search's runs and minutes apart, and the loads that it added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Minutes
+     - Bend runs
+     - Bend minutes
+     - Loads added (fF)
+   * - safebody__inv_1
+     - tt_027C
+     - 1.72
+     - 104
+     - 1.60
+     - 12.04, 64.75, 78.04, 89.72
+   * - safebody__xor2_1
+     - tt_027C
+     - 0.65
+     - 64
+     - 0.20
+     - none
+   * - safebody__xnor2_1
+     - tt_027C
+     - 0.61
+     - 64
+     - 0.21
+     - none
+   * - safebody__gt1_1
+     - tt_027C
+     - 0.84
+     - 72
+     - 0.67
+     - 71.75
+   * - safebody__inv_1
+     - ss_m40C
+     - 1.37
+     - 126
+     - 1.24
+     - 21, 42, 49, 64.75, 78.04
+   * - safebody__xor2_1
+     - ss_m40C
+     - 3.78
+     - 444
+     - 3.30
+     - 64.75, 78.04, 87.59, 94.45, 103.77
+   * - safebody__xnor2_1
+     - ss_m40C
+     - 3.63
+     - 444
+     - 3.16
+     - 64.75, 78.04, 87.59, 94.45, 101.58
+   * - safebody__gt1_1
+     - ss_m40C
+     - 1.63
+     - 190
+     - 1.42
+     - 42, 63, 66.94, 84
+
+The bend search on inv_1 at ss_m40C, with the rules of finding E7, leaves the three misses that ``lib/safebody_ss_m40C.checks.csv`` lists. ``tests/test_liberty_accuracy.py`` simulated the output fall slew at 3236 ns and 52.67 fF at 9580.9 ns with steps of at most 10 ns, against 9816.3 ns interpolated from the table. With free steps the same circuit reads 9488 to 9556 ns, because meas draws a straight line between rows microseconds apart. The pin capacitance spreads of finding E8 are those of the same checks report.

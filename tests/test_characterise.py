@@ -447,6 +447,25 @@ def test_pair_of_other_runs_is_refused(other):
         characterise.pair_energy(measured(RISE, 2.0), other)
 
 
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
+def test_pin_energy_is_the_greatest_side_state(first, second):
+    runs = []
+    for state, energy_fj in ((0, first), (1, second)):
+        for arc in (characterise.Arc("A", "rise", (("B", state),), "Y", "rise"),
+                    characterise.Arc("A", "fall", (("B", state),), "Y", "fall")):
+            runs.append(measured(arc, energy_fj / 2, slew=2.0, load=7.0))
+    runs.append(measured(characterise.Arc("A", "rise", (("B", 0),), "Y", "rise"), 50.0, slew=8.0, load=7.0))
+    result = {"cell": "safebody__xor2_1", "grid": {"slews": [2.0, 8.0], "loads": [7.0, 14.0]}, "runs": runs}
+    assert characterise.pin_energies(result) == {"A": pytest.approx(3.0)}
+
+
+def test_pin_energy_without_its_fall_is_refused():
+    result = {"cell": "safebody__inv_1", "grid": {"slews": [2.0], "loads": [7.0]},
+              "runs": [measured(RISE, 1.0, slew=2.0, load=7.0)]}
+    with pytest.raises(CharacteriseError, match="pin A has 1 runs of one side state"):
+        characterise.pin_energies(result)
+
+
 # ------------------------------------------------------------------------------
 # Pin capacitance over side states
 # ------------------------------------------------------------------------------

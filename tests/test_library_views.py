@@ -288,7 +288,7 @@ def test_unknown_corner_is_refused(capsys):
 # BBG pull-up current
 # ------------------------------------------------------------------------------
 
-def test_pull_up_named_either_way_gives_the_same_body_part(tmp_path, monkeypatch):
+def test_pull_up_named_either_way_gives_the_same_bbg_charge(tmp_path, monkeypatch):
     if not INV.is_file():
         pytest.fail(f"{INV} is missing; make liberty builds it")
     text = INV.read_text()
@@ -304,7 +304,7 @@ def test_pull_up_named_either_way_gives_the_same_body_part(tmp_path, monkeypatch
     runs = {name: characterise.characterise_cell("safebody__inv_1", corner, grid, tmp_path / name, path)["runs"]
             for name, path in (("drawn", INV), ("swapped", swapped))}
     for drawn, other in zip(runs["drawn"], runs["swapped"]):
-        assert other["body_fj"] == pytest.approx(drawn["body_fj"], rel=0.01, abs=0.01)
-        assert other["edge_fj"] == pytest.approx(drawn["edge_fj"], rel=0.01, abs=0.01)
+        assert other["bbg_fj"] == pytest.approx(drawn["bbg_fj"], rel=0.01, abs=0.01)
+        assert other["energy_fj"] == pytest.approx(drawn["energy_fj"], rel=0.01, abs=0.01)
     rise = [run for run in runs["drawn"] if run["arc"]["output_edge"] == "rise"][0]
-    assert rise["body_fj"] > 1.0
+    assert rise["bbg_fj"] > 1.0

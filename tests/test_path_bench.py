@@ -102,6 +102,27 @@ def test_inconsistent_chain_fails(tmp_path):
         bench.read_path(written(tmp_path, record), "ss_m40C", False)
 
 
+def test_single_precision_sum_of_a_long_path_is_read():
+    # OpenSTA's arrival 320245.656 ns lies 0.016 ns before 248938.547 plus
+    # 71307.125 ns, within a float's steps at that size
+    path = bench.read_path(CASES / "single" / "ss_m40C.derated.json", "ss_m40C", True)
+    assert path.stages[6].arrival_ns == 320245.656
+
+
+@pytest.mark.parametrize("short, refused", [(0.999, False), (1.001, True)])
+def test_arrival_just_inside_or_past_the_rounding(tmp_path, short, refused):
+    record = example()
+    before, stage = record["stages"][3], record["stages"][4]
+    exact = before["arrival_ns"] + stage["delay_ns"]
+    stage["arrival_ns"] = exact - short * bench.rounding(exact)
+    path = written(tmp_path, record)
+    if refused:
+        with pytest.raises(bench.BenchError, match="stage 5 .* is before the previous arrival"):
+            bench.read_path(path, "ss_m40C", False)
+    else:
+        bench.read_path(path, "ss_m40C", False)
+
+
 def test_reported_edges_against_the_function_fail(tmp_path):
     record = example()
     record["stages"][1]["output_edge"] = "fall"       # gt1 A rise cannot give Y fall

@@ -124,23 +124,27 @@ class Arc:
         return before, after
 
 
-def arcs_of(function):
-    """Every arc of every input, one for each side state that passes the edge."""
-    found = []
+def side_states(function):
+    """Each input with each state of the other inputs, and the two vectors of its edge."""
     for pin in function.inputs:
         others = [name for name in function.inputs if name != pin]
         for code in range(2 ** len(others)):
             side = tuple((name, (code >> (len(others) - 1 - i)) & 1) for i, name in enumerate(others))
-            low = dict(side, **{pin: 0})
-            high = dict(side, **{pin: 1})
-            for output in function.outputs:
-                before, after = function.value(output, low), function.value(output, high)
-                if before == after:
-                    continue
-                rising = "rise" if after > before else "fall"
-                falling = "fall" if rising == "rise" else "rise"
-                found.append(Arc(pin, "rise", side, output, rising))
-                found.append(Arc(pin, "fall", side, output, falling))
+            yield pin, side, dict(side, **{pin: 0}), dict(side, **{pin: 1})
+
+
+def arcs_of(function):
+    """Every arc of every input, one for each side state that passes the edge."""
+    found = []
+    for pin, side, low, high in side_states(function):
+        for output in function.outputs:
+            before, after = function.value(output, low), function.value(output, high)
+            if before == after:
+                continue
+            rising = "rise" if after > before else "fall"
+            falling = "fall" if rising == "rise" else "rise"
+            found.append(Arc(pin, "rise", side, output, rising))
+            found.append(Arc(pin, "fall", side, output, falling))
     return found
 
 
@@ -151,14 +155,9 @@ def toggles_of(function):
     states Liberty's capacitance must cover.
     """
     found = []
-    for pin in function.inputs:
-        others = [name for name in function.inputs if name != pin]
-        for code in range(2 ** len(others)):
-            side = tuple((name, (code >> (len(others) - 1 - i)) & 1) for i, name in enumerate(others))
-            low = dict(side, **{pin: 0})
-            high = dict(side, **{pin: 1})
-            if all(function.value(o, low) == function.value(o, high) for o in function.outputs):
-                found += [Arc(pin, "rise", side, None, None), Arc(pin, "fall", side, None, None)]
+    for pin, side, low, high in side_states(function):
+        if all(function.value(o, low) == function.value(o, high) for o in function.outputs):
+            found += [Arc(pin, "rise", side, None, None), Arc(pin, "fall", side, None, None)]
     return found
 
 
@@ -508,7 +507,7 @@ def arc_energy(columns, arc, load_ff, vdd, final, netlist, where):
     it. The final leakage is the mean supply current over the window's last
     TAIL share. The integral runs only until the rest of the window would
     change the energy by under CONVERGED, because at tt_027C the leakage
-    term over the whole window is four orders above the energy. The edge
+    term over the whole window is three to four orders above the energy. The edge
     part closes where the output crosses its 90% (rise) or 10% (fall)
     level, and the body part is the rest. bbg_fj is the BBG's own charge
     into VB less its final current, a figure that is never energy.
@@ -747,7 +746,7 @@ class BendSearch:
     def __init__(self, cell, function, netlist, corner, grid, folder, where, runs):
         self.cell, self.function, self.netlist, self.corner = cell, function, netlist, corner
         self.grid, self.folder, self.where = grid, Path(folder), where
-        self.rows = (grid.slews[0], grid.slews[-1])
+        self.rows = tuple(sorted({grid.slews[0], grid.slews[-1]}))
         self.loads = list(grid.loads)
         self.samples = [run for run in runs if run["input_ns"] in self.rows]
         self.table_runs = []
@@ -758,6 +757,8 @@ class BendSearch:
         self.decks = 0
 
     def simulate(self, points, name):
+        if not points:
+            return []
         self.decks += 1
         result = simulate(self.cell, self.function, self.netlist, self.corner, points,
                           self.folder / f"{self.decks:02d}_{name}", self.where)
@@ -874,8 +875,28 @@ def characterise(cells, corners, root=RUNS, progress=print, netlists=None):
     return results
 
 
+def pin_energies(result):
+    """Greatest rise plus fall energy of each pin over its side states, at the first grid point.
+
+    That is the figure that signoff's arcs check measures for a pin.
+    """
+    slew, load = result["grid"]["slews"][0], result["grid"]["loads"][0]
+    pairs = {}
+    for run in result["runs"]:
+        if (run["input_ns"], run["load_ff"]) == (slew, load):
+            arc = run["arc"]
+            pairs.setdefault((arc["pin"], json.dumps(arc["side"]), arc["output"]), []).append(run)
+    found = {}
+    for (pin, _, _), runs in pairs.items():
+        if len(runs) != 2:
+            raise CharacteriseError(f"{result['cell']}: pin {pin} has {len(runs)} runs of one side state "
+                                    f"at {slew:g} ns and {load:g} fF, not a rise and a fall")
+        found[pin] = max(found.get(pin, -math.inf), pair_energy(*runs))
+    return found
+
+
 def progress_line(result):
-    """Arcs, runs and minutes of one cell at one corner, bends apart."""
+    """Arcs, runs, minutes and pin energies of one cell at one corner, bends apart."""
     arcs = len({json.dumps(r["arc"]) for r in result["runs"]})
     if not arcs:
         return "no arcs"
@@ -883,8 +904,9 @@ def progress_line(result):
     added = ", ".join(f"{load:g}" for load in bend["added"])
     added = f"{added} fF added" if added else "none added"
     source = "cached" if result["cached"] else f"{result['minutes']:.2f} min"
+    energies = ", ".join(f"{pin} {value:.4g}" for pin, value in sorted(pin_energies(result).items()))
     return (f"{arcs} arcs, {source}; bends: {bend['runs']} runs in {bend['minutes']:.2f} min, "
-            f"{added}, {len(bend['misses'])} misses left")
+            f"{added}, {len(bend['misses'])} misses left; rise plus fall {energies} fJ")
 
 
 
