@@ -148,7 +148,7 @@ The characterisation of the five central cells found nine more, entered with the
      - With ngspice's default abstol and chgtol, subthreshold currents of picoamperes let a 0.5 V edge take long steps. At ss_m40C xor2_1's output slew read 11.9 us where tighter tolerances give 5.3 us, and signoff's arcs check failed 107 of 294 items. Over long steps the trapezoidal rule also rang in the currents, so inv_1's settled supply current read 3.73 nA against 5.11 nA at the operating point, and the input source carried 6.9 nA of alternating sign (section 5.8).
      - high
      - The characteriser's transients use gear integration with abstol and chgtol of 1e-16, trtol of 0.15 and reltol of 1e-4. The reltol came from inv_1's delay at tt_027C, 512 ns and 7 fF, which lay 3% off a run of 1 ns steps with ngspice's 1e-3 and 0.4% off with 1e-4. Against abstol 1.25e-16 and chgtol 1e-16, tolerances of 1e-17 and 1e-18 moved no delay or slew of xor2_1 at ss_m40C, 160 ns and 6 fF, by more than 0.05%.
-     - signoff's arcs check passes every delay and slew of the five cells at both corners. ``tests/test_characterise.py`` compares one delay, one slew, one pin capacitance, one leakage state and one energy with simulations of its own.
+     - signoff's arcs check passes every delay and slew of the five cells at both corners. ``tests/test_characterise.py`` compares one delay, one slew, one pin capacitance and one leakage state with simulations of its own, and ``tests/test_liberty_accuracy.py`` one energy.
    * - E2
      - A window of 100 us after each edge, signoff's ``step_ns`` of finding P2, ends long before VB settles at ss_m40C. The slowest body, xnor2_1's with its output rising, needs 5.3 ms to come within 2% of its swing. With that window signoff's arcs check read 1.85 fJ for inv_1's rise plus fall energy at ss_m40C, 160 ns and 7 fF, against the table's 3.44 fJ over the whole settling.
      - medium
@@ -582,7 +582,7 @@ The probe's two-stage history figures match the delay at the shortest interval. 
 5.7 CI time
 -----------
 
-``.ci/run`` on a fresh clone of the commit "Model datasheet with its generated tables and figures, README section on the model, review findings M1 to M4; the model's pending rows leave the list", with a copy of shared/ beside it, an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 and ``make model-doc`` are not part of CI; their tests are. netlist, route and stream build the comparator block, history, timing and path time it, and fit fits the body-bias model. The bbg and thesis benches run inside signoff.
+``.ci/run`` on a fresh clone of commit 67a653d, with a copy of shared/ beside it, an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 and ``make model-doc`` are not part of CI; their tests are. netlist, route and stream build the comparator block, history, timing and path time it, and fit fits the body-bias model. The bbg and thesis benches run inside signoff. The char step holds the bend search of finding E7, whose minutes section 5.11 gives by cell.
 
 .. list-table::
    :header-rows: 1
@@ -590,33 +590,33 @@ The probe's two-stage history figures match the delay at the shortest interval. 
    * - Step
      - Minutes
    * - install
-     - 0.38
+     - 0.35
    * - cells
-     - 0.05
+     - 0.03
    * - extract
-     - 0.05
+     - 0.03
    * - char
-     - 1.40
+     - 6.48
    * - fit
-     - 0.97
+     - 0.70
    * - test
-     - 3.67
+     - 2.95
    * - netlist
      - 0.02
    * - route
      - 0.10
    * - stream
-     - 0.03
+     - 0.05
    * - history
      - 1.28
    * - timing
      - 0.00
    * - path
-     - 2.00
+     - 1.53
    * - signoff
-     - 1.17
+     - 1.02
    * - all
-     - 11.12
+     - 14.55
 
 5.8 Characterisation
 --------------------
@@ -754,7 +754,7 @@ The energies of finding E3 are the rise plus fall of each cell's pin at the firs
      - 8.401 (A)
      - 8.467 (A)
 
-In the ``.ci/run`` on a fresh clone of commit dd1b5e0, under ``taskset -c 0,1``, the char step took 7.52 minutes. The following table gives each cell's minutes, with the bend search's runs and minutes apart, and the loads that it added.
+In the ``.ci/run`` of section 5.7, on a fresh clone of commit 67a653d under ``taskset -c 0,1``, the char step took 6.48 minutes. The following table gives each cell's minutes, with the bend search's runs and minutes apart, and the loads that it added.
 
 .. list-table::
    :header-rows: 1
@@ -767,51 +767,51 @@ In the ``.ci/run`` on a fresh clone of commit dd1b5e0, under ``taskset -c 0,1``,
      - Loads added (fF)
    * - safebody__inv_1
      - tt_027C
-     - 1.72
+     - 1.33
      - 104
-     - 1.60
+     - 1.24
      - 12.04, 64.75, 78.04, 89.72
    * - safebody__xor2_1
      - tt_027C
-     - 0.65
+     - 0.47
      - 64
-     - 0.20
+     - 0.15
      - none
    * - safebody__xnor2_1
      - tt_027C
-     - 0.61
+     - 0.44
      - 64
-     - 0.21
+     - 0.15
      - none
    * - safebody__gt1_1
      - tt_027C
-     - 0.84
+     - 0.68
      - 72
-     - 0.67
+     - 0.52
      - 71.75
    * - safebody__inv_1
      - ss_m40C
-     - 1.37
+     - 0.95
      - 126
-     - 1.24
+     - 0.87
      - 21, 42, 49, 64.75, 78.04
    * - safebody__xor2_1
      - ss_m40C
-     - 3.78
+     - 3.34
      - 444
-     - 3.30
+     - 2.95
      - 64.75, 78.04, 87.59, 94.45, 103.77
    * - safebody__xnor2_1
      - ss_m40C
-     - 3.63
+     - 3.54
      - 444
-     - 3.16
+     - 3.19
      - 64.75, 78.04, 87.59, 94.45, 101.58
    * - safebody__gt1_1
      - ss_m40C
-     - 1.63
+     - 1.55
      - 190
-     - 1.42
+     - 1.36
      - 42, 63, 66.94, 84
 
 The bend search on inv_1 at ss_m40C, with the rules of finding E7, leaves the three misses that ``lib/safebody_ss_m40C.checks.csv`` lists. ``tests/test_liberty_accuracy.py`` simulated the output fall slew at 3236 ns and 52.67 fF at 9580.9 ns with steps of at most 10 ns, against 9816.3 ns interpolated from the table. With free steps the same circuit reads 9488 to 9556 ns, because meas draws a straight line between rows microseconds apart. The pin capacitance spreads of finding E8 are those of the same checks report.
