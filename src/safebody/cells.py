@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from safebody import characterise, circuits, spice
+from safebody import characterise, circuits
 from safebody.layout.cell import layout
 from safebody.views.cdl import cdl_text, twin_text
 from safebody.views import write_view
@@ -14,7 +14,7 @@ from safebody.views.lef import lef_text, write_site
 from safebody.views.verilog import verilog_text
 
 SITE_FILE        = "safebody_site.lef"
-DEFAULT_CORNERS  = ("tt_027C", "ss_m40C")
+DEFAULT_CORNERS  = tuple(characterise.GRIDS)
 
 # The package is installed editable from the tree, so the project's root is
 # two folders above this file's.
@@ -57,7 +57,7 @@ class Cell:
     def write(self, folder, corners=DEFAULT_CORNERS):
         """Write GDS, CDL, LEF and Verilog of the cell, the site LEF, and the
         Liberty of each corner as CELL_CORNER.lib, none when CORNERS is empty."""
-        corners = corner_names(corners)
+        corners = characterise.corner_names(corners)
         texts = self.views()
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
@@ -74,15 +74,6 @@ class Cell:
 # ------------------------------------------------------------------------------
 # Liberty of written cells
 # ------------------------------------------------------------------------------
-
-def corner_names(corners):
-    """CORNERS as a tuple, each one a corner that the characteriser has a grid for."""
-    corners = (corners,) if isinstance(corners, str) else tuple(corners)
-    unknown = [c for c in corners if c not in spice.CORNERS or c not in characterise.GRIDS]
-    if unknown:
-        raise ValueError(f"no corner {', '.join(unknown)}; the corners are {sorted(characterise.GRIDS)}")
-    return corners
-
 
 def project_root():
     """Folder that holds signoff/safebody.toml, found from this package's place."""
@@ -126,7 +117,7 @@ def write_liberty(names, folder, corners, library):
     The ngspice runs are kept under the project's build/char, beside those of
     make lib, which they reuse when deck and netlist are the same.
     """
-    corners = corner_names(corners)
+    corners = characterise.corner_names(corners)
     root = project_root()
     netlists = extract(names, folder, root)
     results = characterise.characterise(names, corners, root=root / "build" / "char", netlists=netlists)

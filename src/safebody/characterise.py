@@ -79,6 +79,15 @@ GRIDS = {
                     loads=(7.0, 14.0, 28.0, 56.0, 112.0)),
 }
 
+def corner_names(corners):
+    """CORNERS as a tuple, each one a corner that has a grid here."""
+    corners = (corners,) if isinstance(corners, str) else tuple(corners)
+    unknown = [c for c in corners if c not in spice.CORNERS or c not in GRIDS]
+    if unknown:
+        raise ValueError(f"no corner {', '.join(unknown)}; the corners are {sorted(GRIDS)}")
+    return corners
+
+
 # Grid point of the Verilog model's specify delays, as (slew, load) indices
 # of the corner's grid, whose loads every cell's own template keeps
 SPECIFY_POINT = (1, 1)

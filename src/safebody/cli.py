@@ -38,7 +38,7 @@ def main(argv=None):
     gen.add_argument("--corners", type=_corners, default=cells.DEFAULT_CORNERS,
                      help="corners of the Liberty files, such as tt_027C, or none")
     char = commands.add_parser("char", help="characterise built cells and write Liberty")
-    char.add_argument("--corners", type=_names, default=["tt_027C", "ss_m40C"], help="corners, such as tt_027C")
+    char.add_argument("--corners", type=_names, default=cells.DEFAULT_CORNERS, help="corners, such as tt_027C")
     char.add_argument("--cells", type=_names, default=CENTRAL, help="cells by full name")
     char.add_argument("--views", default="build/cells", help="folder of the LEF and Verilog views")
     char.add_argument("--out", default="build/lib", help="folder for the Liberty files")
@@ -57,10 +57,10 @@ def main(argv=None):
         return 0
 
     if args.command == "char":
-        unknown = [c for c in args.corners if c not in spice.CORNERS or c not in characterise.GRIDS]
-        if unknown:
-            print(f"safebody: no corner {', '.join(unknown)}; the corners are {sorted(characterise.GRIDS)}",
-                  file=sys.stderr)
+        try:
+            characterise.corner_names(args.corners)
+        except ValueError as error:
+            print(f"safebody: {error}", file=sys.stderr)
             return 2
         try:
             results = characterise.characterise(args.cells, args.corners)
@@ -73,7 +73,7 @@ def main(argv=None):
 
     if args.command == "gen":
         try:
-            corners = cells.corner_names(args.corners)
+            corners = characterise.corner_names(args.corners)
             built = [cells.cell(args.family, drive) for drive in args.drive]
         except (ValueError, KeyError) as error:
             print(f"safebody: {error}", file=sys.stderr)

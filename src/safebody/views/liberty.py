@@ -73,13 +73,15 @@ def library_text(name, corner, grid, cells):
         f"  default_max_transition : {max(grid.slews):g};",
     ]
     lines += _templates("delay_template", "energy_template", grid)
+    placed = []
     for cell in cells:
         own = cell.get("grid", grid)
+        names = ("delay_template", "energy_template")
         if own != grid:
-            lines += _templates(*template_names(cell["name"]), own)
-    for cell in cells:
-        own = cell.get("grid", grid)
-        names = template_names(cell["name"]) if own != grid else ("delay_template", "energy_template")
+            names = template_names(cell["name"])
+            lines += _templates(*names, own)
+        placed.append((cell, own, names))
+    for cell, own, names in placed:
         lines += _cell(cell, own, names)
     lines.append("}")
     return "\n".join(lines) + "\n"
