@@ -13,6 +13,7 @@ CORNERS     := tt_027C,ss_m40C
 CELL_NAMES  := safebody__inv_1 safebody__xor2_1 safebody__xnor2_1 safebody__gt1_1 safebody__tap_1
 BLOCK_DIR   := build/block
 BLOCK_TOP   := safebody_comparator16
+BLOCK_SDC   := block/comparator.sdc
 KIT         := $(PDK_ROOT)/$(PDK)
 TECH_LEF    := $(KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 RC_RULES    := $(KIT)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre
@@ -22,7 +23,8 @@ RC_RULES    := $(KIT)/libs.tech/openlane/rules.openrcx.$(PDK).nom.calibre
 RUN_PYTHON  := PYTHONPATH=src $(PYTHON)
 SAFEBODY    := $(RUN_PYTHON) -m safebody.cli
 
-.PHONY: lib cells extracted liberty fit model-doc history views netlist block timing path test signoff check clean
+.PHONY: lib cells extracted liberty fit model-doc history views netlist block timing path corners test signoff \
+        check clean
 
 # ------------------------------------------------------------------------------
 # Library
@@ -83,7 +85,7 @@ netlist: cells
 
 # Placement and routing in OpenROAD, then the GDS with the cells' layouts
 block: netlist
-	$(TIMED) route env BLOCK_NETLIST=$(BLOCK_DIR)/comparator.v BLOCK_CELLS=$(CELLS_DIR) \
+	$(TIMED) route env BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=$(BLOCK_DIR)/comparator.v BLOCK_CELLS=$(CELLS_DIR) \
 	    BLOCK_OUT=$(BLOCK_DIR) BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_RC_RULES=$(RC_RULES) \
 	    openroad -exit -no_init block/flow.tcl
 	$(TIMED) stream klayout -b -r block/stream.py -rd def=$(BLOCK_DIR)/$(BLOCK_TOP).def \
@@ -93,11 +95,24 @@ block: netlist
 
 # Worst paths at each corner, without and with the history derates
 timing: block history
-	$(TIMED) timing env $(RUN_PYTHON) block/timing.py --corners $(CORNERS)
+	$(TIMED) timing env $(RUN_PYTHON) block/timing.py --top $(BLOCK_TOP) --sdc $(BLOCK_SDC) \
+	    --block $(BLOCK_DIR) --corners $(CORNERS)
 
 # The critical path's cells in ngspice against both figures at ss_m40C
 path: timing
 	$(TIMED) path env $(RUN_PYTHON) benches/path.py --corner ss_m40C
+
+# ------------------------------------------------------------------------------
+# Corner study
+# ------------------------------------------------------------------------------
+
+# The kit comparison at both corners, run by hand as signoff runs it for the
+# kit rows, and the table of the datasheet's corner study from it, the
+# history bench and the characterisation runs
+corners: history
+	$(TIMED) kit sh -c 'for corner in tt_027C ss_m40C; do \
+	    $(RUN_PYTHON) benches/kit.py --corner $$corner || exit 1; done'
+	$(TIMED) corners env $(RUN_PYTHON) tools/corners.py
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -109,7 +124,7 @@ test: lib
 signoff: lib block
 	$(TIMED) signoff signoff run signoff/safebody.toml
 
-check: test path signoff
+check: test path corners signoff
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 # ==============================================================================
-# flow.tcl    Place and route the comparator block in OpenROAD
+# flow.tcl    Place and route a block of the library's cells
 # ==============================================================================
 #
-# Run from the project's root as `openroad -exit block/flow.tcl`, with the
-# environment that the Makefile's block target sets.
+# Run from the project's root as `openroad -exit -no_init block/flow.tcl`,
+# with the environment that the Makefile's block target sets.
 
 source [file join [file dirname [info script]] rows.tcl]
 
@@ -18,35 +18,125 @@ proc setting {name} {
     return $::env($name)
 }
 
-set netlist      [setting BLOCK_NETLIST]
-set cells_folder [setting BLOCK_CELLS]
+proc input_path {name kind} {
+    set path [setting $name]
+    if {$kind eq "file" && ![file isfile $path] || $kind eq "folder" && ![file isdirectory $path]} {
+        error "flow: $name names $path, which is not a $kind"
+    }
+    return $path
+}
+
+set top          [setting BLOCK_TOP]
+set netlist      [input_path BLOCK_NETLIST  file]
+set cells_folder [input_path BLOCK_CELLS    folder]
+set tech_lef     [input_path BLOCK_TECH_LEF file]
+set rc_rules     [input_path BLOCK_RC_RULES file]
 set out          [setting BLOCK_OUT]
-set tech_lef     [setting BLOCK_TECH_LEF]
-set rc_rules     [setting BLOCK_RC_RULES]
-set top          safebody_comparator16
 
 set site_width   0.46
 set row_height   5.44
 set tap_cell     safebody__tap_1
 set tap_pitch    60           ;# sites, "safebody architecture" section 4.3
-set columns      10           ;# segments across the core, one fewer than tap columns
-set pairs        14           ;# row pairs, each a VSS-bottom R0 row under an MX row
+set fill         0.75         ;# logic cells over tap segments, at most
+set aspect       2.0          ;# core width over core height, about
 set margin_x     [expr {12 * $site_width}]
 set margin_y     $row_height
 
-file mkdir $out
+# ------------------------------------------------------------------------------
+# Library cells
+# ------------------------------------------------------------------------------
+
+# The cells that the netlist's instance statements name, less the modules it
+# defines itself and the library's masters. Read only when linking fails, to
+# name the cause.
+proc foreign_cells {path} {
+    set handle [open $path]
+    set text   [read $handle]
+    close $handle
+    regsub -all {//[^\n]*} $text {} text
+    regsub -all {/\*.*?\*/} $text {} text
+    regsub -all -line {^\s*`.*$} $text {} text
+    regsub -all {\mendmodule\M} $text {;} text
+
+    set defined {}
+    foreach {match name} [regexp -all -inline {\mmodule\s+([A-Za-z_][\w$]*)} $text] {
+        lappend defined $name
+    }
+    set foreign {}
+    foreach statement [split $text ";"] {
+        if {![regexp {^\s*([A-Za-z_][\w$]*)\s*(?:#\s*\(.*\))?\s*(?:[A-Za-z_][\w$]*|\\\S+)\s*(?:\[[^]]*\])?\s*\(} \
+                $statement -> cell]} {
+            continue
+        }
+        if {$cell in {module macromodule} || $cell in $defined || $cell in $foreign} {
+            continue
+        }
+        if {[[ord::get_db] findMaster $cell] eq "NULL"} {
+            lappend foreign $cell
+        }
+    }
+    return [lsort $foreign]
+}
 
 # ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
 
+file mkdir $out
 read_lef $tech_lef
-read_lef [file join $cells_folder safebody_site.lef]
-foreach lef [lsort [glob [file join $cells_folder safebody__*.lef]]] {
+set site_lef [file join $cells_folder safebody_site.lef]
+if {![file isfile $site_lef]} {
+    error "flow: $cells_folder holds no safebody_site.lef"
+}
+read_lef $site_lef
+set cell_lefs [lsort [glob -nocomplain [file join $cells_folder safebody__*.lef]]]
+if {[llength $cell_lefs] == 0} {
+    error "flow: $cells_folder holds no safebody__*.lef"
+}
+foreach lef $cell_lefs {
     read_lef $lef
 }
-read_verilog $netlist
-link_design $top
+if {[[ord::get_db] findMaster $tap_cell] eq "NULL"} {
+    error "flow: $cells_folder holds no $tap_cell"
+}
+
+if {[catch {read_verilog $netlist} code]} {
+    error "flow: $netlist does not read as Verilog ($code)"
+}
+if {[catch {link_design $top} code]} {
+    set foreign [foreign_cells $netlist]
+    if {[llength $foreign] > 0} {
+        error "flow: $netlist uses [join $foreign {, }], not cells of the library in $cells_folder"
+    }
+    error "flow: $top does not link from $netlist ($code)"
+}
+
+set block [ord::get_db_block]
+set logic_cells 0
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getType] ne "CORE_WELLTAP"} {
+        incr logic_cells
+    }
+}
+if {$logic_cells == 0} {
+    error "flow: $top holds no logic cell"
+}
+
+# ------------------------------------------------------------------------------
+# Core size
+# ------------------------------------------------------------------------------
+
+# Each 58-site segment between tap columns holds one logic cell. A quarter of
+# the segments stay free so that the detailed placer finds one near each
+# cell's global position, and the core is about twice as wide as high, which
+# gives the comparator 10 columns by 14 pairs. At least two columns give both
+# VDD and VSS a strap.
+set segment_width [expr {$tap_pitch * $site_width}]
+set pair_height   [expr {2 * $row_height}]
+set segments      [expr {int(ceil($logic_cells / $fill))}]
+set columns       [expr {max(2, round(sqrt($segments * $aspect * $pair_height / $segment_width)))}]
+set pairs         [expr {int(ceil(double($segments) / $columns))}]
+puts "flow: $logic_cells logic cells in $columns columns by $pairs row pairs of tap segments"
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -78,7 +168,6 @@ check_rows
 
 # OpenROAD's tapcell staggers taps between the rows of a pair, which leaves
 # no room for a double-height cell, so each column is placed here.
-set block [ord::get_db_block]
 set row_index 0
 foreach row [rows_bottom_up] {
     set box [$row getBBox]
@@ -121,6 +210,7 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance [expr {2 * $row_h
 global_placement -density 0.60 -skip_io
 detailed_placement
 check_placement -verbose
+puts "placement: check_placement found no violation"
 check_double_height_rows
 check_tap_distance
 

@@ -1,9 +1,10 @@
 # ==============================================================================
-# timing.py    Worst paths of the routed comparator from OpenSTA
+# timing.py    Worst paths of a routed block from OpenSTA
 # ==============================================================================
 #
 # Run from the project's root with
-# PYTHONPATH=src .venv/bin/python block/timing.py --corners tt_027C,ss_m40C
+# PYTHONPATH=src .venv/bin/python block/timing.py --top safebody_comparator16
+#     --sdc block/comparator.sdc --corners tt_027C,ss_m40C
 
 import argparse
 import csv
@@ -22,20 +23,25 @@ from safebody.views.liberty import read_pin_capacitances
 # Settings
 # ------------------------------------------------------------------------------
 
-BLOCK      = Path("build/block/safebody_comparator16")
+BLOCK      = Path("build/block")
 LIBERTY    = "build/lib/safebody_{corner}.lib"
 DERATES    = "build/history/derate_{corner}.tcl"
 OUTPUT     = Path("build/block/timing")
 SCRIPT     = Path(__file__).with_name("timing.tcl")
-SDC        = Path(__file__).with_name("comparator.sdc")
 MODES      = ("plain", "derated")
-ENDPOINTS  = ("eq", "gt")
 EDGES      = {"^": "rise", "v": "fall"}
 ALLOWED    = r"^Warning 469: derate_\w+\.tcl line \d+, derating factor greater than 2\.0\.$"
 
 
 class TimingError(Exception):
     pass
+
+
+@dataclass
+class Block:
+    top:     str
+    folder:  Path
+    sdc:     Path
 
 
 # ------------------------------------------------------------------------------
@@ -176,18 +182,39 @@ def worst(paths):
 # OpenSTA
 # ------------------------------------------------------------------------------
 
-def output_load():
+def output_load(sdc):
     """The SDC's set_load on the outputs, fF."""
-    match = re.search(rf"^set_load\s+({NUMBER})\s+\[all_outputs\]", SDC.read_text(), re.M)
+    sdc = Path(sdc)
+    if not sdc.is_file():
+        raise TimingError(f"{sdc} is missing")
+    match = re.search(rf"^set_load\s+({NUMBER})\s+\[all_outputs\]", sdc.read_text(), re.M)
     if not match:
-        raise TimingError(f"{SDC} sets no load on all outputs")
+        raise TimingError(f"{sdc} sets no load on all outputs")
     return float(match.group(1))
 
 
-def run_sta(corner, out):
+def read_outputs(out, corner):
+    """Each output port of the block and its reports' name, as timing.tcl
+    listed them from all_outputs."""
+    path = Path(out) / f"{corner}.outputs"
+    if not path.is_file():
+        raise TimingError(f"{path} is missing")
+    outputs = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise TimingError(f"{path}: cannot read the line '{line}'")
+        outputs.append(tuple(words))
+    if not outputs:
+        raise TimingError(f"{path} lists no output")
+    return outputs
+
+
+def run_sta(corner, out, block):
     if shutil.which("sta") is None:
         raise TimingError("sta is not on PATH")
-    environment = dict(os.environ, TIMING_CORNER=corner, TIMING_BLOCK=str(BLOCK),
+    environment = dict(os.environ, TIMING_CORNER=corner, TIMING_TOP=block.top,
+                       TIMING_BLOCK=str(block.folder), TIMING_SDC=str(block.sdc),
                        TIMING_LIBERTY=LIBERTY.format(corner=corner),
                        TIMING_DERATES=DERATES.format(corner=corner), TIMING_OUT=str(out))
     log = out / f"{corner}.log"
@@ -209,13 +236,18 @@ def check_log(text, status, where):
         raise TimingError(f"{where}: {found.group(0)}")
 
 
-def corner_paths(corner, out):
+def corner_paths(corner, out, sdc):
     pins = read_pin_capacitances(LIBERTY.format(corner=corner))
-    load = output_load()
+    load = output_load(sdc)
+    outputs = read_outputs(out, corner)
     found = {}
     for mode in MODES:
-        paths = [read_path(out / f"{corner}.{mode}.{endpoint}.rpt", corner, mode == "derated", pins, load)
-                 for endpoint in ENDPOINTS]
+        paths = []
+        for port, stem in outputs:
+            path = read_path(out / f"{corner}.{mode}.{stem}.rpt", corner, mode == "derated", pins, load)
+            if path.endpoint != port:
+                raise TimingError(f"{corner}.{mode}.{stem}.rpt ends at {path.endpoint}, not {port}")
+            paths.append(path)
         found[mode] = paths
     return found
 
@@ -224,7 +256,7 @@ def corner_paths(corner, out):
 # Output
 # ------------------------------------------------------------------------------
 
-def write_outputs(results, out):
+def write_outputs(results, out, top):
     rows = []
     for corner, modes in results.items():
         for mode, paths in modes.items():
@@ -238,7 +270,7 @@ def write_outputs(results, out):
                              "stages": len(path.stages), "arrival_ns": f"{path.arrival_ns:.3f}",
                              "worst": "yes" if path is block_worst else "no"})
     with open(out / "summary.csv", "w", newline="") as handle:
-        handle.write("# Worst paths of the comparator block; written by block/timing.py\n")
+        handle.write(f"# Worst paths of {top}; written by block/timing.py\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
@@ -246,22 +278,28 @@ def write_outputs(results, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Worst paths of the routed comparator from OpenSTA")
+    parser = argparse.ArgumentParser(description="Worst paths of a routed block from OpenSTA")
+    parser.add_argument("--top", required=True, help="the block's top module")
+    parser.add_argument("--sdc", type=Path, required=True, help="the block's constraints")
+    parser.add_argument("--block", type=Path, default=BLOCK, help="folder of the flow's outputs")
     parser.add_argument("--corners", default="tt_027C,ss_m40C")
     parser.add_argument("--out", type=Path, default=OUTPUT)
     arguments = parser.parse_args(argv)
+    block = Block(arguments.top, arguments.block, arguments.sdc)
     try:
         results = {}
         for corner in arguments.corners.split(","):
-            run_sta(corner, arguments.out)
-            results[corner] = corner_paths(corner, arguments.out)
-        rows = write_outputs(results, arguments.out)
+            run_sta(corner, arguments.out, block)
+            results[corner] = corner_paths(corner, arguments.out, block.sdc)
+        rows = write_outputs(results, arguments.out, block.top)
     except (TimingError, ValueError, OSError) as error:
         print(f"timing.py: {error}", file=sys.stderr)
         return 1
+    start = max([5] + [len(row["startpoint"]) for row in rows])
+    end   = max([2] + [len(row["endpoint"]) for row in rows])
     for row in rows:
-        print(f"timing: {row['corner']} {row['mode']:7} {row['startpoint']:>5} {row['start_edge']:4} -> "
-              f"{row['endpoint']:2} {float(row['arrival_ns']):12.3f} ns {row['stages']:2} cells"
+        print(f"timing: {row['corner']} {row['mode']:7} {row['startpoint']:>{start}} {row['start_edge']:4} -> "
+              f"{row['endpoint']:{end}} {float(row['arrival_ns']):12.3f} ns {row['stages']:2} cells"
               f"{'  worst' if row['worst'] == 'yes' else ''}")
     return 0
 

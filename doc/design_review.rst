@@ -190,7 +190,7 @@ The characterisation of the five central cells found nine more, entered with the
      - The history bench and the Verilog writer find the grid point by its slew and load in the cell's own template.
      - ``tests/test_history.py::test_liberty_delay_of_a_cell_with_load_points_of_its_own`` and ``tests/test_library_views.py::test_specify_rows_follow_the_timing_groups``.
 
-The comparator block found six more, entered with the prefix B.
+The comparator block found seven more, entered with the prefix B.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,11 @@ The comparator block found six more, entered with the prefix B.
      - low
      - The bench allows 0.01 ns plus two steps of a float's 24-bit significand at the arrival's size.
      - ``tests/test_path_bench.py`` reads that path from ``tests/cases/path/single`` and puts an arrival just inside and just past the allowance.
+   * - B7
+     - ``block/flow.tcl`` named its top, safebody_comparator16, and fixed its core at 10 tap segments across and 14 row pairs, and ``block/timing.tcl`` reported only eq and gt, so no other netlist of the library's cells could be placed, routed or timed without an edit to the scripts.
+     - medium
+     - The flow takes its top, netlist, cells' folder and output folder from its environment, names any cell of the netlist that the library lacks, and sizes the core from the netlist's count of logic cells, at least four segments for every three cells and about twice as wide as high. The comparator still gets 10 by 14 segments, and its DEF, routed Verilog and SPEF came out byte for byte as before. The timing scripts take the top and the SDC and report the worst path to every output.
+     - ``tests/test_block_flow.py`` places, routes and times ``tests/cases/block/byte_check.v``, 22 cells in 5 by 6 segments, with an empty DRC report after detailed routing, checks its function on 9,216 vectors in Icarus Verilog, and requires the flow to refuse each unset input, a missing netlist, garbled Verilog, a wrong top and an unknown cell.
 
 The body-bias model found four more, entered with the prefix M. Its figures are in section 5.10.
 
@@ -263,6 +268,33 @@ The body-bias model found four more, entered with the prefix M. Its figures are 
      - low
      - None. The bench prints the model's ratio beside the measured one, and the row thesis_delay judges the measured ratio.
      - ``tests/test_thesis.py`` holds the model's ratio to a hand calculation at gain 0 and to a numerical integral of equation 2.13 at gain 0.3, and holds the measured ratio of inv_1 to a second simulation with ngspice's own measures within 2%.
+
+The comparison with the kit found three more, entered with the prefix K. Their figures are in section 5.12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The project's ngspice runs read no initialisation, while signoff's read one that sets the kit's compatibility mode, hsa, as the kit's own ``libs.tech/ngspice/spinit`` does. The kit's cells carry no source and drain areas in its SPICE library, and without that mode they switched faster. At ss_m40C, 640 ns and 8 fF, sky130_fd_sc_hd__xor2_1's slowest arc took 15.14 ms by hand and 15.67 ms under signoff, so the kit bench gave kit.speedup 517.3 by hand and 534.5 under signoff. The extracted GLBB cells moved by under 0.01% in delay.
+     - medium
+     - ``spice.run`` writes the kit's spinit into each run folder as ``.spiceinit``, and a characterisation run's key includes it. The Liberty files changed in their fifth or sixth digit, inv_1's three bend misses at ss_m40C read 20.1%, 11.8% and 10.0% against 19.8%, 11.7% and 9.8%, and the fit of the 0.42/1 nfet_01v8 at ss_m40C and ss_125C moved its slope factor in the fourth digit.
+     - ``tests/test_spice.py::test_a_run_folder_gets_the_kit_initialisation``. ``make corners`` and ``signoff run`` print the same kit figures, 534.481 and 14.7131 at ss_m40C.
+   * - K2
+     - Every deck loaded the kit's models with a ``.lib`` call of the combined library's corner section, which ngspice took about 6 s to read against 0.7 s for the same files included one by one. Characterisation took 6.48 minutes on 2 cores in the run of section 5.7.
+     - low
+     - ``spice.header`` writes the section's lines out with absolute paths, as signoff's header does, and refuses a section that holds anything but parameters, options and includes. Before K1's change the rebuilt Liberty and checks files were byte for byte those committed, and characterisation took 2.42 minutes on 2 cores.
+     - ``tests/test_spice.py`` requires absolute includes of existing files, a section read alone, and a failure for a section without its end or with a line that the header cannot write out.
+   * - K3
+     - The kit's SPICE library gives its cells' transistors without source and drain areas and without wiring capacitance, while the GLBB cells carry both from their extraction. The comparison therefore favours the kit in delay and energy.
+     - low
+     - None; the kit's cells are taken as the kit gives them. "safebody datasheet", section 3.1, says so beside the figures.
+     - None.
 
 4. Cases of the second review
 =============================
@@ -297,7 +329,7 @@ The body-bias model found four more, entered with the prefix M. Its figures are 
      - Liberty energy and the kit energy comparison leave out the charge of the deep nwell's junction, and a window that ends with the output edge misses the charge of VB, which settles over microseconds. Magic's extraction by ``signoff extract signoff/safebody.toml`` on 2026-12-19 does carry 7.8 fF between VB and VSS for inv_1 and 12.8 fF for xor2_1, the sums of their capacitors between those nets, as linear capacitance, so the charge is not wholly absent. An earlier extraction of inv_1, before its layout changed, gave the 7.4 fF that the form bench puts on VB. The window half holds.
      - in part
      - Both energy measurements include the well diodes and integrate until VB settles, less the static current. If signoff's arcs check cannot accept such an energy, a 'tool:' row stands in the pending list.
-     - Liberty's body part integrates until VB is within 2% of its swing (finding E2), and ``tests/test_characterise.py`` compares one with VB's extracted capacitance times its swing times VDD. The kit comparison bench is not built yet; listed as ``plan:review:body_energy``. signoff's arcs check accepts the energy at ss_m40C and not at tt_027C, where the definition itself differs from the supply's net energy (finding E3), so no 'tool:' row stands.
+     - Liberty's body part integrates until VB is within 2% of its swing (finding E2), and ``tests/test_characterise.py`` compares one with VB's extracted capacitance times its swing times VDD. The kit comparison bench measures its energy with the characteriser's own function, integrated until it converges, and ``tests/test_kit.py`` holds one kit energy to a run with tenfold tighter tolerances. Neither adds the deep nwell's junction to the substrate, whose capacitance the extraction carries. signoff's arcs check accepts the energy at ss_m40C and not at tt_027C, where the definition itself differs from the supply's net energy (finding E3), so no 'tool:' row stands.
 
 5. Figures
 ==========
@@ -815,3 +847,31 @@ In the ``.ci/run`` of section 5.7, on a fresh clone of commit 67a653d under ``ta
      - 42, 63, 66.94, 84
 
 The bend search on inv_1 at ss_m40C, with the rules of finding E7, leaves the three misses that ``lib/safebody_ss_m40C.checks.csv`` lists. ``tests/test_liberty_accuracy.py`` simulated the output fall slew at 3236 ns and 52.67 fF at 9580.9 ns with steps of at most 10 ns, against 9816.3 ns interpolated from the table. With free steps the same circuit reads 9488 to 9556 ns, because meas draws a straight line between rows microseconds apart. The pin capacitance spreads of finding E8 are those of the same checks report.
+
+5.12 Kit comparison
+-------------------
+
+``benches/kit.py`` at both corners took 0.46 and 0.42 minutes on 2 cores with the ``.lib`` header of finding K2, and 0.03 and 0.02 minutes on 8 cores with the files included one by one. Its figures are those of "safebody datasheet", section 3.2, and signoff's spec check reads the same, kit.speedup 14.04 at tt_027C and 534.5 at ss_m40C, and kit.energy_ratio 7.03 and 14.71.
+
+``tests/test_kit.py`` checks the bench against second simulations at ss_m40C. The following table gives them. The finer run repeats the slowest arc with a largest step of a tenth of the bench's largest step between the edge and one and a half delays after it, and ends at three delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second simulation
+     - Difference
+   * - sky130_fd_sc_hd__xor2_1, A fall to X rise when B, step 250 us against 25 us
+     - 15.6669 ms
+     - 15.6676 ms
+     - 0.005%
+   * - safebody__xnor2_1, B fall to Y rise when !A, step 868 ns against 87 ns
+     - 28,645.8 ns
+     - 28,654.1 ns
+     - 0.03%
+   * - sky130_fd_sc_hd__xor2_1 energy, reltol, abstol and chgtol tenfold tighter
+     - 0.90447 fJ
+     - 0.90443 fJ
+     - 0.005%
+

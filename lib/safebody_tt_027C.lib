@@ -235,7 +235,7 @@ library (safebody_tt_027C) {
         }
         cell_fall (delay_template) {
           values ( \
-            "187.262, 205.289, 229.767, 267.664, 339.16", \
+            "187.262, 205.289, 229.767, 267.664, 339.159", \
             "189.162, 207.197, 231.672, 269.56, 341.04", \
             "197.845, 215.897, 240.383, 278.238, 349.625", \
             "233.064, 251.102, 275.607, 313.453, 384.741", \
@@ -253,10 +253,10 @@ library (safebody_tt_027C) {
         }
         fall_transition (delay_template) {
           values ( \
-            "70.5913, 82.8394, 107.765, 166.601, 326.175", \
+            "70.5913, 82.8394, 107.765, 166.601, 326.176", \
             "70.5865, 82.8202, 107.717, 166.558, 326.069", \
             "70.63, 82.8252, 107.703, 166.456, 325.695", \
-            "70.7812, 83.0394, 107.761, 166.267, 325.059", \
+            "70.7812, 83.0394, 107.761, 166.267, 325.06", \
             "72.8736, 84.1982, 108.375, 167.061, 327.894" \
           );
         }
@@ -267,7 +267,7 @@ library (safebody_tt_027C) {
         rise_power (energy_template) {
           values ( \
             "5.02549, 5.02556, 5.03019, 5.0532, 5.04485", \
-            "4.97578, 4.97965, 4.98783, 4.99961, 4.9899", \
+            "4.97578, 4.97965, 4.98783, 4.9996, 4.9899", \
             "5.0031, 4.98905, 4.99613, 5.00879, 5.00044", \
             "5.35976, 5.35095, 5.35432, 5.37337, 5.36568", \
             "6.97144, 6.94365, 6.94928, 6.94139, 6.94687" \
@@ -275,11 +275,11 @@ library (safebody_tt_027C) {
         }
         fall_power (energy_template) {
           values ( \
-            "1.26955, 1.28395, 1.29541, 1.30389, 1.31514", \
+            "1.26955, 1.28395, 1.29541, 1.30389, 1.31515", \
             "1.22913, 1.24331, 1.25484, 1.2635, 1.27397", \
             "1.096, 1.11094, 1.12326, 1.13185, 1.14242", \
-            "0.668394, 0.681024, 0.693051, 0.704792, 0.717328", \
-            "-0.896316, -0.887472, -0.87648, -0.862949, -0.845962" \
+            "0.668394, 0.681024, 0.693052, 0.704792, 0.717331", \
+            "-0.896316, -0.887472, -0.87648, -0.862863, -0.845962" \
           );
         }
       }
@@ -318,10 +318,10 @@ library (safebody_tt_027C) {
         fall_transition (delay_template) {
           values ( \
             "70.8672, 83.1123, 108.642, 170.183, 339.422", \
-            "70.8486, 83.0837, 108.631, 170.139, 339.427", \
+            "70.8486, 83.0838, 108.631, 170.139, 339.427", \
             "70.752, 82.9853, 108.57, 170.213, 339.679", \
             "70.5207, 82.8142, 108.471, 170.314, 340.275", \
-            "70.132, 82.5008, 108.262, 170.373, 341.037" \
+            "70.1321, 82.5008, 108.262, 170.374, 341.037" \
           );
         }
       }
@@ -330,7 +330,7 @@ library (safebody_tt_027C) {
         when : "B";
         rise_power (energy_template) {
           values ( \
-            "6.73718, 6.73266, 6.73892, 6.74486, 6.73877", \
+            "6.73717, 6.73266, 6.73892, 6.74486, 6.73877", \
             "6.80074, 6.78732, 6.78176, 6.78412, 6.79346", \
             "6.79306, 6.77045, 6.77704, 6.78005, 6.76434", \
             "7.0046, 6.99305, 6.99279, 6.99479, 6.99107", \
@@ -340,10 +340,10 @@ library (safebody_tt_027C) {
         fall_power (energy_template) {
           values ( \
             "-0.691374, -0.679078, -0.664809, -0.650413, -0.633367", \
-            "-0.684093, -0.671396, -0.657147, -0.642721, -0.626074", \
-            "-0.792799, -0.779593, -0.765537, -0.751118, -0.734206", \
+            "-0.684093, -0.671395, -0.657147, -0.642721, -0.626074", \
+            "-0.792799, -0.779593, -0.765538, -0.751118, -0.734206", \
             "-1.28435, -1.27049, -1.25644, -1.2429, -1.2271", \
-            "-2.90804, -2.89471, -2.87988, -2.8657, -2.85038" \
+            "-2.90804, -2.89471, -2.87977, -2.8657, -2.85038" \
           );
         }
       }
@@ -365,7 +365,7 @@ library (safebody_tt_027C) {
           values ( \
             "237.187, 256.257, 281.56, 319.64, 389.8", \
             "239.502, 258.57, 283.879, 321.96, 392.116", \
-            "249.429, 268.527, 293.861, 331.941, 402.074", \
+            "249.429, 268.527, 293.861, 331.941, 402.073", \
             "290.391, 309.517, 334.87, 372.981, 443.046", \
             "446.638, 465.617, 490.891, 529.019, 599.368" \
           );
@@ -381,11 +381,11 @@ library (safebody_tt_027C) {
         }
         fall_transition (delay_template) {
           values ( \
-            "76.0955, 87.4823, 110.859, 166.692, 318.683", \
-            "76.0724, 87.4976, 110.873, 166.686, 318.638", \
-            "76.1938, 87.5688, 110.855, 166.67, 318.475", \
+            "76.0955, 87.4822, 110.859, 166.692, 318.683", \
+            "76.0723, 87.4976, 110.873, 166.686, 318.638", \
+            "76.1938, 87.569, 110.855, 166.67, 318.476", \
             "76.4075, 87.7673, 111.057, 166.683, 318.129", \
-            "76.2784, 87.749, 111.023, 166.88, 319.301" \
+            "76.2783, 87.749, 111.023, 166.88, 319.301" \
           );
         }
       }
@@ -398,16 +398,16 @@ library (safebody_tt_027C) {
             "5.77404, 5.76953, 5.78311, 5.78596, 5.77404", \
             "5.81952, 5.81917, 5.82193, 5.81659, 5.81295", \
             "6.18656, 6.1773, 6.1783, 6.17703, 6.18291", \
-            "7.77567, 7.76349, 7.73687, 7.74425, 7.73704" \
+            "7.77568, 7.76349, 7.73687, 7.74426, 7.73704" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "1.53126, 1.54593, 1.56227, 1.57666, 1.59228", \
+            "1.53126, 1.54592, 1.56227, 1.57666, 1.59228", \
             "1.48768, 1.50213, 1.51849, 1.53341, 1.54897", \
-            "1.35272, 1.36684, 1.38459, 1.39986, 1.41573", \
+            "1.35272, 1.36685, 1.38459, 1.39986, 1.41568", \
             "0.907305, 0.920408, 0.936986, 0.953027, 0.969472", \
-            "-0.715013, -0.706455, -0.694311, -0.678928, -0.658377" \
+            "-0.715013, -0.706454, -0.694314, -0.678933, -0.658376" \
           );
         }
       }
@@ -445,11 +445,11 @@ library (safebody_tt_027C) {
         }
         fall_transition (delay_template) {
           values ( \
-            "67.3137, 80.1795, 107.133, 172.194, 350.969", \
+            "67.3137, 80.1795, 107.133, 172.193, 350.969", \
             "67.2965, 80.1688, 107.164, 172.202, 351.084", \
             "67.2211, 80.1089, 107.151, 172.294, 351.416", \
             "67.027, 79.9179, 107.091, 172.457, 352.231", \
-            "66.5563, 79.633, 106.917, 172.696, 353.559" \
+            "66.5562, 79.633, 106.917, 172.696, 353.559" \
           );
         }
       }
@@ -458,17 +458,17 @@ library (safebody_tt_027C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "6.11893, 6.13121, 6.11711, 6.1282, 6.12906", \
+            "6.11892, 6.13121, 6.11711, 6.1282, 6.12906", \
             "6.15023, 6.13536, 6.13718, 6.1643, 6.15364", \
             "6.19277, 6.17169, 6.17257, 6.19745, 6.18295", \
-            "6.47739, 6.47917, 6.47621, 6.47816, 6.45517", \
-            "7.50931, 7.50736, 7.49468, 7.50486, 7.50343" \
+            "6.47739, 6.47917, 6.47621, 6.47815, 6.45517", \
+            "7.50931, 7.50736, 7.49467, 7.50486, 7.50343" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-0.917193, -0.904817, -0.892925, -0.882311, -0.868868", \
-            "-0.947437, -0.935736, -0.923495, -0.912436, -0.899069", \
+            "-0.917193, -0.904817, -0.892925, -0.882312, -0.868868", \
+            "-0.947438, -0.935736, -0.923495, -0.912436, -0.899069", \
             "-1.09185, -1.08044, -1.06898, -1.05843, -1.04463", \
             "-1.58606, -1.57397, -1.56316, -1.55319, -1.54038", \
             "-3.16006, -3.14834, -3.13784, -3.1272, -3.11441" \
@@ -583,9 +583,9 @@ library (safebody_tt_027C) {
         }
         fall_power (energy_template) {
           values ( \
-            "-0.1321, -0.119959, -0.106955, -0.0931287, -0.0768983", \
-            "-0.127696, -0.115208, -0.101922, -0.0883851, -0.0723414", \
-            "-0.23625, -0.223152, -0.209841, -0.196825, -0.180608", \
+            "-0.1321, -0.119959, -0.106955, -0.0931287, -0.0768982", \
+            "-0.127696, -0.115208, -0.101922, -0.0883852, -0.0723413", \
+            "-0.23625, -0.223537, -0.209841, -0.196825, -0.180608", \
             "-0.711051, -0.69834, -0.684913, -0.672, -0.656799", \
             "-2.27288, -2.25973, -2.24556, -2.23206, -2.21778" \
           );
@@ -642,16 +642,16 @@ library (safebody_tt_027C) {
             "5.63755, 5.65683, 5.64119, 5.66132, 5.64856", \
             "5.6605, 5.65117, 5.65915, 5.66902, 5.66647", \
             "6.02675, 6.02964, 6.03657, 6.05465, 6.04806", \
-            "7.72742, 7.71505, 7.70965, 7.6917, 7.71501" \
+            "7.72742, 7.71505, 7.70965, 7.69169, 7.71501" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.737673, 0.752919, 0.76504, 0.77402, 0.786572", \
-            "0.695947, 0.711956, 0.724567, 0.734063, 0.745289", \
-            "0.560431, 0.575809, 0.589937, 0.599256, 0.610959", \
-            "0.118027, 0.131447, 0.144593, 0.156986, 0.170372", \
-            "-1.51695, -1.50881, -1.49717, -1.48137, -1.46351" \
+            "0.737673, 0.75292, 0.76504, 0.77402, 0.786572", \
+            "0.695947, 0.711957, 0.724568, 0.734063, 0.745289", \
+            "0.56043, 0.575809, 0.589937, 0.599256, 0.610959", \
+            "0.118028, 0.131447, 0.144594, 0.156986, 0.170371", \
+            "-1.51695, -1.50881, -1.49716, -1.48271, -1.46351" \
           );
         }
       }
@@ -703,7 +703,7 @@ library (safebody_tt_027C) {
         rise_power (energy_template) {
           values ( \
             "6.42377, 6.42291, 6.43256, 6.43309, 6.4232", \
-            "6.46801, 6.44078, 6.43, 6.44227, 6.42985", \
+            "6.46801, 6.44078, 6.43, 6.44226, 6.42985", \
             "6.46466, 6.45479, 6.46325, 6.46231, 6.45608", \
             "6.71151, 6.7029, 6.6806, 6.67998, 6.6829", \
             "7.64117, 7.6579, 7.65005, 7.6446, 7.62832" \
@@ -711,9 +711,9 @@ library (safebody_tt_027C) {
         }
         fall_power (energy_template) {
           values ( \
-            "0.0715355, 0.0838586, 0.0984541, 0.11329, 0.129956", \
-            "0.045159, 0.0576434, 0.0723448, 0.08716, 0.103717", \
-            "-0.0973985, -0.0846558, -0.0700153, -0.0553419, -0.0385564", \
+            "0.0715359, 0.0838587, 0.098454, 0.11329, 0.129956", \
+            "0.0451591, 0.0576439, 0.0723444, 0.0871601, 0.103717", \
+            "-0.0973989, -0.0846556, -0.0700151, -0.0553421, -0.0385565", \
             "-0.588508, -0.575872, -0.561302, -0.54726, -0.530826", \
             "-2.14195, -2.12938, -2.11454, -2.10049, -2.0854" \
           );
@@ -766,10 +766,10 @@ library (safebody_tt_027C) {
         when : "A";
         rise_power (energy_template) {
           values ( \
-            "5.73659, 5.72581, 5.74062, 5.74004, 5.733", \
+            "5.73659, 5.72581, 5.74061, 5.74004, 5.733", \
             "5.70129, 5.70353, 5.70724, 5.70908, 5.70756", \
             "5.75043, 5.75959, 5.76232, 5.7621, 5.76468", \
-            "6.18071, 6.16959, 6.17474, 6.17846, 6.17276", \
+            "6.18071, 6.16958, 6.17474, 6.17846, 6.17275", \
             "7.88954, 7.8973, 7.89202, 7.89625, 7.89401" \
           );
         }
@@ -778,7 +778,7 @@ library (safebody_tt_027C) {
             "0.765136, 0.77872, 0.790937, 0.80162, 0.814517", \
             "0.72142, 0.736083, 0.748381, 0.758897, 0.771565", \
             "0.586668, 0.600962, 0.613929, 0.624802, 0.637485", \
-            "0.145343, 0.158013, 0.171309, 0.183955, 0.197559", \
+            "0.145343, 0.158013, 0.171309, 0.183956, 0.197559", \
             "-1.49574, -1.48725, -1.47553, -1.46124, -1.4427" \
           );
         }
@@ -869,7 +869,7 @@ library (safebody_tt_027C) {
         }
         fall_transition (safebody__gt1_1_delay) {
           values ( \
-            "40.476, 51.6231, 76.701, 140.188, 184.097, 333.346", \
+            "40.476, 51.6231, 76.701, 140.188, 184.098, 333.346", \
             "40.4716, 51.6126, 76.6998, 140.111, 184.03, 333.187", \
             "40.5233, 51.6251, 76.6642, 140.034, 183.834, 332.856", \
             "40.7455, 51.7582, 76.7348, 140.138, 183.978, 333.147", \
@@ -893,8 +893,8 @@ library (safebody_tt_027C) {
           values ( \
             "1.39292, 1.40331, 1.41082, 1.41766, 1.42048, 1.42398", \
             "1.36995, 1.38047, 1.38791, 1.39344, 1.39693, 1.40156", \
-            "1.2759, 1.28687, 1.29374, 1.30072, 1.30314, 1.30854", \
-            "0.916638, 0.926579, 0.937136, 0.946649, 0.950211, 0.955304", \
+            "1.2759, 1.28687, 1.29374, 1.30073, 1.30314, 1.30854", \
+            "0.916638, 0.926579, 0.937136, 0.946644, 0.950211, 0.955304", \
             "-0.448538, -0.439263, -0.428511, -0.415866, -0.410869, -0.402768" \
           );
         }
@@ -950,7 +950,7 @@ library (safebody_tt_027C) {
             "4.6428, 4.64239, 4.65642, 4.65971, 4.66189, 4.65877", \
             "4.66577, 4.66093, 4.67376, 4.67584, 4.68522, 4.66995", \
             "4.89752, 4.89913, 4.88671, 4.90503, 4.91123, 4.90337", \
-            "5.67313, 5.65877, 5.67593, 5.67307, 5.67894, 5.66977" \
+            "5.67313, 5.65877, 5.67593, 5.67306, 5.67894, 5.66977" \
           );
         }
         fall_power (safebody__gt1_1_energy) {
@@ -958,8 +958,8 @@ library (safebody_tt_027C) {
             "1.14678, 1.15633, 1.16166, 1.16678, 1.16963, 1.17297", \
             "1.12624, 1.13578, 1.14095, 1.14703, 1.14875, 1.15299", \
             "1.01763, 1.02623, 1.03162, 1.03721, 1.04001, 1.04379", \
-            "0.642347, 0.652124, 0.657599, 0.662596, 0.664378, 0.667915", \
-            "-0.561976, -0.551609, -0.543061, -0.536055, -0.533751, -0.53026" \
+            "0.642347, 0.652124, 0.657598, 0.662596, 0.664378, 0.667915", \
+            "-0.561976, -0.551608, -0.543061, -0.536055, -0.53375, -0.53026" \
           );
         }
       }

@@ -149,7 +149,7 @@ def test_other_warnings_and_errors_fail(text, status):
 def test_missing_sta_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(timing.shutil, "which", lambda name: None)
     with pytest.raises(timing.TimingError, match="sta is not on PATH"):
-        timing.run_sta("ss_m40C", tmp_path)
+        timing.run_sta("ss_m40C", tmp_path, timing.Block("safebody_comparator16", tmp_path, tmp_path / "case.sdc"))
 
 
 # ------------------------------------------------------------------------------
@@ -157,7 +157,7 @@ def test_missing_sta_fails(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_pin_capacitances(pins):
-    assert pins[("safebody__gt1_1", "B")] == {"rise": 2.06058, "fall": 2.06018}
+    assert pins[("safebody__gt1_1", "B")] == {"rise": 2.06058, "fall": 2.0602}
     assert ("safebody__gt1_1", "Y") not in pins
 
 

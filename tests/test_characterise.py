@@ -467,6 +467,109 @@ def test_pin_energy_without_its_fall_is_refused():
 
 
 # ------------------------------------------------------------------------------
+# VB's settling
+# ------------------------------------------------------------------------------
+
+BODY     = characterise.Netlist(Path("nokit.spice"), CELL, ("A", "Y", "VDD", "VSS"), (), "vb", "")
+VH, VL   = 0.46, 0.01       # V, VB's operating points with Y high and with Y low
+SWING    = VH - VL
+TAU      = 1e-6             # s, VB's time constant
+
+
+def body_run(arc, vb, extra=()):
+    """Columns of WAVEFORM with A's edge and VB, a function of the time after the edge."""
+    columns = waveform(arc, extra=extra)
+    start = characterise.EDGE_NS * 1e-9
+    shares = [min(max(t - start, 0.0) / 10e-9, 1.0) for t in columns["time"]]
+    columns["v(a)"] = [VDD * (s if arc.edge == "rise" else 1 - s) for s in shares]
+    columns["i(vin_a)"] = [0.0] * len(shares)
+    columns["v(xdut.vb)"] = [vb(max(t - start, 0.0)) for t in columns["time"]]
+    return columns
+
+
+def body_states():
+    return {"0": characterise.State(FINAL_LEAKAGE, 0.0, VH, {"Y": VDD}),
+            "1": characterise.State(FINAL_LEAKAGE, 0.0, VL, {"Y": 0.0})}
+
+
+def measure(arc, columns, netlist=BODY):
+    return characterise.measure_run(columns, arc, 0.0, VDD, body_states(), INV, netlist, "here")
+
+
+def rows_around(columns, moment):
+    """Time between the two rows that bracket MOMENT after the edge, in ns."""
+    times = columns["time"]
+    moment += characterise.EDGE_NS * 1e-9
+    after = next(i for i, t in enumerate(times) if t >= moment)
+    return (times[after] - times[after - 1]) * 1e9
+
+
+def rising_body(t):
+    return VH - SWING * math.exp(-t / TAU)
+
+
+def test_settling_time_of_a_known_body_is_found_within_a_row():
+    # VB comes within 2% of its swing after TAU times ln 50
+    columns = body_run(RISE, rising_body)
+    truth = TAU * math.log(50)
+    found = measure(RISE, columns)["settle_ns"]
+    assert abs(found - truth * 1e9) <= rows_around(columns, truth)
+
+    falling = body_run(FALL, lambda t: VL + SWING * math.exp(-t / TAU))
+    assert abs(measure(FALL, falling)["settle_ns"] - truth * 1e9) <= rows_around(falling, truth)
+
+
+def test_body_that_leaves_the_band_again_settles_at_the_later_entry():
+    # A dip of 5% of the swing from 20 to 30 us, deepest at 25 us, is back
+    # within 2% at 28 us, long after the first entry at 3.9 us.
+    start = characterise.EDGE_NS * 1e-9
+
+    def dipping(t):
+        dip = 0.05 * SWING * max(0.0, 1 - abs(t - 25e-6) / 5e-6)
+        return rising_body(t) - dip
+
+    columns = body_run(RISE, dipping, extra=[(start + 20e-6, 10e-6, 0.0)])
+    assert measure(RISE, columns)["settle_ns"] == pytest.approx(28e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, settles", [(0.0199, True), (0.0201, False)])
+def test_body_just_inside_or_outside_the_band_at_the_windows_end(share, settles):
+    # VB's distance from its final level falls linearly to SHARE of the swing
+    # at the window's end
+    window = characterise.window_s(8.0) - characterise.EDGE_NS * 1e-9
+    columns = body_run(RISE, lambda t: VH - SWING * (1 - (1 - share) * t / window))
+    if settles:
+        assert measure(RISE, columns)["settle_ns"] == pytest.approx(window * 0.98 / (1 - share) * 1e9, rel=1e-6)
+    else:
+        with pytest.raises(CharacteriseError, match=r"here: VB ends -9.045 mV from its final operating point "
+                                                    r"0.46 V, 2.01% of its swing of 450 mV and outside 2%, "
+                                                    r"at the window's end 8.00001e\+06 ns after the edge"):
+            measure(RISE, columns)
+
+
+def test_missing_body_column_is_refused():
+    columns = body_run(RISE, rising_body)
+    del columns["v(xdut.vb)"]
+    with pytest.raises(CharacteriseError, match=r"here: the run has no column v\(xdut.vb\)"):
+        measure(RISE, columns)
+
+
+def test_cell_without_a_body_gives_no_settling_time():
+    columns = body_run(RISE, rising_body)
+    del columns["v(xdut.vb)"]
+    assert measure(RISE, columns, netlist=BARE)["settle_ns"] is None
+
+
+def test_body_report_gives_the_settling_time_after_the_bbg_charge():
+    run = {"edge_fj": 1.0, "body_fj": 2.0, "energy_fj": 3.0, "bbg_fj": 4.0, "settle_ns": 3912.02}
+    entry = {"name": CELL, "grid": characterise.Grid(slews=(8.0,), loads=(14.0,)),
+             "timing": [{"output": "Y", "pin": "A", "when": "", "rise_split": [[run]], "fall_split": [[run]]}]}
+    lines = characterise.body_report(CORNER, [entry]).splitlines()
+    assert lines[1].endswith(",bbg_fj,settle_ns")
+    assert lines[2] == f"{CELL},Y,A,,rise,8,14,1,2,3,4,3912"
+
+
+# ------------------------------------------------------------------------------
 # Pin capacitance over side states
 # ------------------------------------------------------------------------------
 

@@ -40,7 +40,7 @@ BEND_STEP    = 10e-9     # s, longest time step
 TIGHT        = "method=gear reltol=1e-5 abstol=1e-17 chgtol=1e-17 trtol=0.15"
 
 BODY_COLUMNS = ["cell", "output", "pin", "when", "output_edge", "slew_ns", "load_ff",
-                "edge_fj", "body_fj", "total_fj", "bbg_fj"]
+                "edge_fj", "body_fj", "total_fj", "bbg_fj", "settle_ns"]
 
 
 def built(path):

@@ -309,6 +309,56 @@ def test_wrong_kit_fails(monkeypatch):
         spice.model_library()
 
 
+def test_header_writes_out_the_section_with_absolute_includes():
+    header = spice.header(spice.CORNERS["ss_m40C"])
+    includes = [line.split()[1] for line in header.splitlines() if line.startswith(".include")]
+    assert includes and all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert any(path.endswith("continuous/parameters_fet_ss.spice") for path in includes)
+    assert ".lib" not in header
+
+
+def section_library(tmp_path, monkeypatch, text):
+    kit = tmp_path / "nokit" / "libs.tech" / "combined"
+    kit.mkdir(parents=True)
+    (kit / "sky130.lib.spice").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+
+
+def test_a_section_without_its_end_fails(tmp_path, monkeypatch):
+    section_library(tmp_path, monkeypatch, ".lib tt\n.param a=1\n")
+    with pytest.raises(spice.SpiceError, match="no complete section tt"):
+        spice.model_section("tt")
+
+
+def test_a_section_with_a_line_the_header_cannot_write_fails(tmp_path, monkeypatch):
+    section_library(tmp_path, monkeypatch, ".lib tt\n.lib other.spice ss\n.endl tt\n")
+    with pytest.raises(spice.SpiceError, match="line 2: section tt holds"):
+        spice.model_section("tt")
+
+
+def test_a_section_is_read_alone(tmp_path, monkeypatch):
+    section_library(tmp_path, monkeypatch, ".lib ss\n.param a=2\n.endl ss\n"
+                                           ".lib tt\n* models\n.param a=1\n.include \"x.spice\"\n.endl tt\n")
+    lines = spice.model_section("tt")
+    assert lines == [".param a=1", f".include {(tmp_path / 'nokit/libs.tech/combined/x.spice').resolve()}"]
+
+
+def test_a_run_folder_gets_the_kit_initialisation(tmp_path):
+    deck = "* one figure\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"one = 1\"\nquit\n.endc\n.end\n"
+    figures = spice.run(deck, tmp_path, ["one"])
+    assert figures == {"one": 1.0}
+    assert (tmp_path / ".spiceinit").read_text() == spice.initialisation()
+    assert "ngbehavior=hsa" in spice.initialisation()
+    assert "hs a" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_a_missing_initialisation_fails(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(spice.SpiceError, match="initialisation .* is missing"):
+        spice.initialisation()
+
+
 def test_unknown_process_fails():
     with pytest.raises(spice.SpiceError, match="unknown process"):
         spice.header(spice.Corner("nokit_corner", "xx", 0.5, 27))

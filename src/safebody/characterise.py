@@ -22,8 +22,10 @@ from safebody.views.verilog import verilog_text
 # Least time after an input edge, in ns, equal to signoff's library step_ns.
 # At ss_m40C the slowest body, xnor2_1's with its output rising, needs 5.3 ms
 # to come within 2% of its swing (a characterisation run with a 20 ms
-# window), so every window, signoff's and this one, is 8 ms long.
+# window), so every window, signoff's and this one, is 8 ms long. A run
+# whose VB is still outside that band at the window's end is refused.
 STEP_NS      = 8_000_000
+SETTLED      = 0.02      # of VB's swing, around its final operating point
 
 EDGE_NS      = 1.0       # every input edge starts here
 SLEW_LOW     = 0.1       # slew thresholds, share of VDD
@@ -221,7 +223,11 @@ def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{cell}: netlist {path} is missing; run signoff extract")
-    text = path.read_text()
+    return parse_netlist(path.read_text(), cell, path)
+
+
+def parse_netlist(text, cell, path):
+    """Ports and BBG pull-ups of CELL's subcircuit in TEXT, read from PATH."""
     ports = None
     pullups = []
     body = None
@@ -268,7 +274,7 @@ def window_s(slew_ns):
     return EDGE_NS * 1e-9 + ramp_seconds(slew_ns) + STEP_NS * 1e-9
 
 
-def _pwl(pairs):
+def pwl(pairs):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
 
 
@@ -304,6 +310,30 @@ def grid_points(function, grid):
 NETLIST_COPY = "netlist.spice"
 
 
+def operating_points(function, netlist, vdd):
+    """Control lines that solve and print each input state's operating point.
+
+    The figures are printed to 15 digits because echo keeps six, and at
+    tt_027C the leakage times a converged span can move a small energy by
+    more than that rounding.
+    """
+    lines = []
+    for vector in input_states(function):
+        state = state_name(function, vector)
+        for pin in function.inputs:
+            lines.append(f"alter vin_{pin.lower()} dc = {vector[pin] * vdd:g}")
+        lines.append("op")
+        figures = [(f"op_{state}_supply", "i(vdd)")]
+        figures += [(f"op_{state}_pullup{index}", device_current(pullup))
+                    for index, pullup in enumerate(netlist.pullups)]
+        if netlist.body:
+            figures.append((f"op_{state}_body", f"v(xdut.{netlist.body})"))
+        figures += [(f"op_{state}_{output.lower()}", f"v({output.lower()})") for output in function.outputs]
+        for name, vector_name in figures:
+            lines += [f"let {name} = {vector_name}", f"print {name}"]
+    return lines
+
+
 def deck(cell, function, netlist, corner, points):
     """One deck with every state's operating point and a transient per point."""
     saved = probes(function, netlist)
@@ -322,23 +352,7 @@ def deck(cell, function, netlist, corner, points):
         lines.append(f"CL_{output} {output} 0 1f")
     lines += [".save " + " ".join(saved), ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
-
-    # operating point of each state, printed to 15 digits because echo keeps
-    # six, and at tt_027C the leakage times a converged span can move a
-    # small energy by more than that rounding
-    for vector in input_states(function):
-        state = state_name(function, vector)
-        for pin in function.inputs:
-            lines.append(f"alter vin_{pin.lower()} dc = {vector[pin] * vdd:g}")
-        lines.append("op")
-        figures = [(f"op_{state}_supply", "i(vdd)")]
-        figures += [(f"op_{state}_pullup{index}", device_current(pullup))
-                    for index, pullup in enumerate(netlist.pullups)]
-        if netlist.body:
-            figures.append((f"op_{state}_body", f"v(xdut.{netlist.body})"))
-        figures += [(f"op_{state}_{output.lower()}", f"v({output.lower()})") for output in function.outputs]
-        for name, vector_name in figures:
-            lines += [f"let {name} = {vector_name}", f"print {name}"]
+    lines += operating_points(function, netlist, vdd)
 
     # transient of each point
     for number, point in enumerate(points):
@@ -350,7 +364,7 @@ def deck(cell, function, netlist, corner, points):
                 pairs = ramp(before[pin], after[pin], point.slew, vdd)
             else:
                 pairs = [(0.0, before[pin] * vdd), (1.0, before[pin] * vdd)]
-            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(pairs)} ]")
         loaded = arc.output or function.outputs[0]
         lines.append(f"alter cl_{loaded.lower()} = {point.load * 1e-15:g}")
         lines.append(f"tran {stop / POINTS:.15g} {stop:.15g}")
@@ -473,9 +487,10 @@ def column(columns, name, where):
 
 
 def measure_run(columns, arc, load_ff, vdd, states, function, netlist, where):
-    """Delay, slew, input charge and energy of one transient.
+    """Delay, slew, input charge, energy and VB's settling time of one transient.
 
-    An edge that moves no output gives its input charge only.
+    An edge that moves no output gives its input charge only, and a cell
+    without a body gives no settling time.
     """
     times = columns["time"]
     pin = f"v({arc.pin.lower()})"
@@ -496,16 +511,62 @@ def measure_run(columns, arc, load_ff, vdd, states, function, netlist, where):
     t_second = crossing(times, columns[out], second * vdd, arc.output_edge, t_first, where)
 
     # energy
-    _, after = arc.vectors()
+    before, after = arc.vectors()
     final = states[state_name(function, after)]
     energy = arc_energy(columns, arc, load_ff, vdd, final, netlist, where)
+
+    # VB's settling
+    settle = None
+    if netlist.body:
+        body = column(columns, f"v(xdut.{netlist.body})", where)
+        initial = states[state_name(function, before)].body
+        settle = settling(times, body, start, initial, final.body, where) * 1e9
     return {
         "delay_ns":  (t_out - t_in) * 1e9,
         "slew_ns":   (t_second - t_first) * 1e9,
         "charge_fc": charge * 1e15,
         **energy,
+        "settle_ns": settle,
         "rows":      len(times),
     }
+
+
+def settling(times, body, start, initial, final, where):
+    """Time after START from which BODY stays within SETTLED of its swing of FINAL, in s.
+
+    The swing runs from INITIAL, VB's operating point before the edge, to
+    FINAL, its operating point after it. The time is interpolated between
+    the last row outside the band and the first inside it, and a VB still
+    outside the band at the window's end is an error.
+    """
+    swing = abs(final - initial)
+    if swing == 0:
+        raise CharacteriseError(f"{where}: VB's operating points before and after the edge are both "
+                                f"{final:.6g} V, so it has no swing to settle")
+    band = SETTLED * swing
+
+    # rows from the edge on
+    after = [i for i, t in enumerate(times) if t > start]
+    moments = [start] + [times[i] for i in after]
+    values = [value_at(times, body, start)] + [body[i] for i in after]
+
+    # last row outside the band
+    outside = [i for i, value in enumerate(values) if abs(value - final) > band]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1:
+        distance = values[-1] - final
+        raise CharacteriseError(f"{where}: VB ends {distance * 1e3:+.4g} mV from its final operating point "
+                                f"{final:.4g} V, {abs(distance) / swing:.2%} of its swing of {swing * 1e3:.4g} mV "
+                                f"and outside {SETTLED:.0%}, at the window's end {(moments[-1] - start) * 1e9:.6g} "
+                                f"ns after the edge")
+
+    # entry into the band, on the side the row lies
+    a, b = values[last], values[last + 1]
+    level = final + band if a > final else final - band
+    entry = moments[last] + (a - level) * (moments[last + 1] - moments[last]) / (a - b)
+    return entry - start
 
 
 def arc_energy(columns, arc, load_ff, vdd, final, netlist, where):
@@ -645,6 +706,7 @@ def family_of(cell):
 
 def run_key(deck_text, netlist):
     digest = hashlib.sha256()
+    digest.update(spice.initialisation().encode())
     digest.update(deck_text.encode())
     digest.update(netlist.text.encode())
     return digest.hexdigest()
@@ -884,12 +946,14 @@ def characterise(cells, corners, root=RUNS, progress=print, netlists=None):
     return results
 
 
-def pin_energies(result):
-    """Greatest rise plus fall energy of each pin over its side states, at the first grid point.
+def pin_energies(result, slew=None, load=None):
+    """Greatest rise plus fall energy of each pin over its side states, at one grid point.
 
-    That is the figure that signoff's arcs check measures for a pin.
+    The point is SLEW and LOAD, by default the cell's first, whose figure is
+    the one that signoff's arcs check measures for a pin.
     """
-    slew, load = result["grid"]["slews"][0], result["grid"]["loads"][0]
+    slew = result["grid"]["slews"][0] if slew is None else slew
+    load = result["grid"]["loads"][0] if load is None else load
     pairs = {}
     for run in result["runs"]:
         if (run["input_ns"], run["load_ff"]) == (slew, load):
@@ -1059,19 +1123,21 @@ def area_from_lef(path, cell):
 
 
 def body_report(corner, entries):
-    """Each arc's energy, its edge and body parts and the BBG's charge, as CSV."""
+    """Each arc's energy, its edge and body parts, the BBG's charge and VB's settling, as CSV."""
     lines = [f"# Internal energy at {corner.name} split into its edge and body parts, and the BBG's charge "
-             f"into VB times VDD, which is no part of it, in fJ; written by safebody.characterise",
-             "cell,output,pin,when,output_edge,slew_ns,load_ff,edge_fj,body_fj,total_fj,bbg_fj"]
+             f"into VB times VDD, which is no part of it, in fJ, and the time from the edge until VB stays "
+             f"within {SETTLED:.0%} of its swing, in ns; written by safebody.characterise",
+             "cell,output,pin,when,output_edge,slew_ns,load_ff,edge_fj,body_fj,total_fj,bbg_fj,settle_ns"]
     for entry in entries:
         grid = entry["grid"]
         for group in entry["timing"]:
             for edge in ("rise", "fall"):
                 for s, row in enumerate(group[f"{edge}_split"]):
                     for l, run in enumerate(row):
+                        settle = "" if run["settle_ns"] is None else f"{run['settle_ns']:.4g}"
                         lines.append(f"{entry['name']},{group['output']},{group['pin']},{group['when']},{edge},"
                                      f"{grid.slews[s]:g},{grid.loads[l]:g},{run['edge_fj']:.4g},"
-                                     f"{run['body_fj']:.4g},{run['energy_fj']:.4g},{run['bbg_fj']:.4g}")
+                                     f"{run['body_fj']:.4g},{run['energy_fj']:.4g},{run['bbg_fj']:.4g},{settle}")
     return "\n".join(lines) + "\n"
 
 

@@ -48,13 +48,59 @@ def model_library():
     return path
 
 
+def model_section(process):
+    """The lines of the model library's section PROCESS, its includes made absolute.
+
+    ngspice took about 6 s to read a .lib call of the section and 0.7 s to
+    read the same files included one by one, so the section is written
+    out as signoff's header writes it.
+    """
+    path = model_library()
+    lines, inside = [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+            continue
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            return lines
+        if keyword == ".include" and len(words) == 2:
+            lines.append(f".include {(path.parent / words[1].strip(chr(34))).resolve()}")
+        elif keyword in (".param", ".option", ".options"):
+            lines.append(line.strip())
+        else:
+            raise SpiceError(f"{path} line {number}: section {process} holds {line.strip()!r}, "
+                             f"which the header cannot write out")
+    raise SpiceError(f"the kit's model library {path} has no complete section {process}")
+
+
+def initialisation():
+    """The kit's ngspice initialisation, which ngspice reads from a run's folder.
+
+    It sets the kit's compatibility mode, hsa, as signoff's runs do. Without
+    it, the kit's own cells, which carry no junction areas, switch faster:
+    the slowest arc of sky130_fd_sc_hd__xor2_1 at ss_m40C, 640 ns and 8 fF
+    took 15.14 ms against 15.67 ms.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's ngspice initialisation cannot be found")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise SpiceError(f"the kit's ngspice initialisation {path} is missing")
+    return path.read_text()
+
+
 def header(corner, gmin=GMIN, title="safebody bench"):
     """Title, models, options and temperature of one corner."""
     if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
         raise SpiceError(f"corner {corner.name} has unknown process {corner.process!r}")
     return "\n".join([
         f"* {title}",
-        f".lib {model_library()} {corner.process}",
+        *model_section(corner.process),
         f".option gmin={gmin}",
         f".temp {corner.temp}",
         f".param vdd={corner.vdd}",
@@ -128,6 +174,7 @@ def run(deck, folder, expect, hang_seconds=HANG_SECONDS):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(initialisation())
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 

@@ -16,9 +16,9 @@ The following cells are built. Every other cell of the plan is listed in `signof
 
 ## 2. Use
 
-Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, characterises the extracted netlists into one Liberty file for each corner in `build/lib`, and fits the body-bias model's device parameters into `build/model/fit.csv`. `make check` runs the unit tests, builds, routes and times the comparator block, and then runs `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
+Two commands set up and use a fresh clone. `make lib` installs the package into a virtual environment in `.venv`, builds the layouts and views into `build/cells`, extracts each cell with `signoff extract signoff/safebody.toml` into `build/extracted`, characterises the extracted netlists into one Liberty file for each corner in `build/lib`, and fits the body-bias model's device parameters into `build/model/fit.csv`. `make block` builds, places and routes the comparator block of section 7, and `make corners` runs the corner study of section 5. `make check` runs the unit tests, builds, routes and times the comparator block, runs the corner study, and then runs `signoff run signoff/safebody.toml`. The CI script `.ci/run` calls `make check`.
 
-    make lib
+    make lib block corners
     make check
 
 The package is also used from the shell or from Python.
@@ -37,7 +37,7 @@ The package is also used from the shell or from Python.
 
 ## 3. Liberty
 
-`safebody char` runs the ngspice decks of each cell and corner, with one thread each, in the cell's own folder under `build/char`, over the cores that the process may run on. Each deck includes a copy of the extracted netlist in its folder, and a run is kept under the hash of its deck and netlist and is repeated only when either changed. It prints one progress line for each cell and corner, which gives the bend search's runs and minutes apart.
+`safebody char` runs the ngspice decks of each cell and corner, with one thread each, in the cell's own folder under `build/char`, over the cores that the process may run on. Each deck includes a copy of the extracted netlist in its folder and the model files of the kit's section for the corner one by one, as signoff's decks do, and each run folder holds the kit's ngspice initialisation, which sets the kit's compatibility mode. A run is kept under the hash of its deck, netlist and initialisation and is repeated only when one of them changed. It prints one progress line for each cell and corner, which gives the bend search's runs and minutes apart.
 
 The tables are NLDM, input slew by output load, with delay at 50% and slew from 10% to 90%. The input is a straight ramp, and every arc starts from the operating point of the vector before its edge, with the body settled. Each input edge is followed by a window of 8 ms, which covers VB's settling at ss_m40C and equals signoff's `step_ns`. The index values of each corner are these.
 
@@ -56,7 +56,7 @@ Each corner has two reports beside its Liberty file, which `make views` copies i
 
 | file | holds |
 |---|---|
-| safebody_CORNER.body.csv | each arc's energy at every grid point, its edge part to the output's 90% (rise) or 10% (fall) level, its body part, the rest, and the BBG's own charge into VB times VDD, which is no part of the energy |
+| safebody_CORNER.body.csv | each arc's energy at every grid point, its edge part to the output's 90% (rise) or 10% (fall) level, its body part, the rest, the BBG's own charge into VB times VDD, which is no part of the energy, and the time from the edge until VB stays within 2% of its swing |
 | safebody_CORNER.checks.csv | each cell's added loads, every midpoint that still misses 5%, and each pin's spread over its side states against the factor of 1.35 |
 
 Every unmet row of a checks report stands in `signoff/pending`. The Verilog models' specify delays are those of the tt_027C tables at 8 ns and 14 fF.
@@ -73,11 +73,19 @@ Two signoff benches judge the model. `benches/bbg.py` compares VH and VL from th
 
 `make model-doc` writes the tables and figures of `doc/model.rst` into `doc/model/`, where they are committed.
 
-## 5. Sign-off
+## 5. Comparison with the kit and corner study
+
+`benches/kit.py` simulates every arc of each GLBB cell's extracted netlist beside its kit counterpart from the kit's SPICE library, `sky130_fd_sc_hd.spice`, with the kit cell's wells on the rails, the same supply and the same temperature. xor2_1 and xnor2_1 are judged against sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1, and inv_1 and gt1_1 against sky130_fd_sc_hd__xor2_1, with sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__and2b_1 beside them. Each input is a straight ramp at the second slew of the corner's Liberty grid, each output drives 8 fF, and each edge is followed by a window of 50 ms. The energy is measured as Liberty's is. signoff runs the bench for the rows kit_speedup and kit_energy, and by hand it takes a corner.
+
+    PYTHONPATH=src .venv/bin/python benches/kit.py --corner ss_m40C
+
+The bench writes `build/kit/kit_CORNER.csv` with each GLBB cell against its judged kit cell, `context_CORNER.csv` with the kit cells beside them, and `arcs_CORNER.csv` with every arc. `make corners` runs the history bench and the kit bench at both corners, and then `tools/corners.py`, which reads them and the characterisation runs in `build/char` and writes `build/corners/table.csv` and `doc/corners/table.rst`, the table of the datasheet's corner study.
+
+## 6. Sign-off
 
 The project needs the `signoff` command of the machine, which is the project's sign-off. It judges what the project has built and builds nothing. Only a last line of SIGNOFF PASS from `signoff run signoff/safebody.toml` is signed off. Every item that is not met yet stands in `signoff/pending` with its reason, and while that list holds a row no release is cut.
 
-## 6. Comparator block
+## 7. Comparator block
 
 The routed block is `safebody_comparator16`, a 16-bit unsigned comparator built of the library's cells, and `doc/datasheet.rst`, section 1, describes it. `make block` writes its structural Verilog with `block/comparator.py`, proves it equal to `assign eq = a == b; assign gt = a > b;` with Yosys, simulates it on a fixed list of vectors in Icarus Verilog, and places and routes it in OpenROAD with `block/flow.tcl`. KLayout then streams the GDS with the cells' own layouts into `build/block`, where signoff's routed check reads it.
 
@@ -85,8 +93,10 @@ The routed block is `safebody_comparator16`, a 16-bit unsigned comparator built 
     make timing
     make path
 
+`block/flow.tcl` takes its top, netlist, cells' folder, technology LEF, extraction rules and output folder from the environment variables BLOCK_TOP, BLOCK_NETLIST, BLOCK_CELLS, BLOCK_TECH_LEF, BLOCK_RC_RULES and BLOCK_OUT, and sizes the core from the netlist's count of logic cells, so any netlist of the library's cells places and routes with no edit to it. `tests/test_block_flow.py` routes a second netlist, `tests/cases/block/byte_check.v`, through it.
+
 `make timing` runs OpenSTA on the routed block at both corners, without and with each cell's late derate from the history bench, and writes the worst paths into `build/block/timing`. `make path` simulates the worst paths' cells at ss_m40C from their extracted netlists in ngspice. `make check` runs all three before `signoff run`.
 
-## 7. Machine
+## 8. Machine
 
 The project uses these tools where the machine provides them: Python 3.11, ngspice, Icarus Verilog, Yosys, OpenROAD, OpenSTA, Magic, Netgen, KLayout, `signoff`, and the sky130A kit under `PDK_ROOT`, which must be set. The package itself needs gdstk and NumPy and, for the tests and the model's figures, pytest and matplotlib, which `make lib` installs from PyPI.
