@@ -41,6 +41,7 @@ WINDOW       = 50e-3      # s after the input ramp; an output that has not cross
 OUTPUT       = Path("build/kit")
 POINTS       = characterise.POINTS
 HALF         = characterise.DELAY_LEVEL
+LEVEL        = 0.1        # of VDD, an output's rest from its function's level
 
 # The judged kit cell first, then the kit cells printed beside it.
 COUNTERPARTS = {
@@ -233,7 +234,13 @@ class CellResult:
 
     @property
     def worst(self):
-        return max(self.arcs, key=lambda r: r.delay)
+        if not self.arcs:
+            raise BenchError(f"{self.name}: no arc to take the delay from")
+        worst = max(self.arcs, key=lambda r: r.delay)
+        if not worst.delay > 0:
+            raise BenchError(f"{self.name}: its worst delay, {worst.delay * 1e9:.4g} ns of arc {worst.arc.label}, "
+                             f"is not positive")
+        return worst
 
     @property
     def crossed(self):
@@ -259,6 +266,22 @@ class CellResult:
         return max(pairs.values())
 
 
+def check_levels(dut, states, vdd, where):
+    """Every state's outputs at the function's levels, within LEVEL of VDD.
+
+    A kit output that never crosses is taken as late, so a wrong function
+    table or pin would otherwise pass as a slow cell.
+    """
+    for vector in characterise.input_states(dut.function):
+        state = characterise.state_name(dut.function, vector)
+        for output in dut.function.outputs:
+            expected = dut.function.value(output, vector) * vdd
+            found = states[state].outputs[output]
+            if abs(found - expected) > LEVEL * vdd:
+                raise BenchError(f"{where}: with inputs {state}, {output} rests at {found:.4g} V, "
+                                 f"not at {expected:g} V as its function gives")
+
+
 def simulate(dut, corner, folder, options=characterise.TRANSIENT, maximum_step=None):
     """Every arc of one cell at one corner, in a folder of its own."""
     arcs = characterise.arcs_of(dut.function)
@@ -275,6 +298,7 @@ def simulate(dut, corner, folder, options=characterise.TRANSIENT, maximum_step=N
         states = characterise.read_states(figures, dut.function, dut, where)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
+    check_levels(dut, states, corner.vdd, where)
 
     found = []
     for number, (arc, run) in enumerate(zip(arcs, runs)):

@@ -369,19 +369,19 @@ def test_characterised_inverter_agrees_with_its_liberty_and_operating_points(tmp
     # the cached runs of build/char are read again, and no ngspice may run
     monkeypatch.chdir(ROOT)
     figures = json.loads(built(ROOT / "build" / "char" / TT / INV / "figures.json").read_text())
-    history = built(ROOT / "build" / "history" / f"history_{TT}.csv")
+    liberty = built(ROOT / "build" / "lib" / f"safebody_{TT}.lib")
 
     def no_ngspice(*arguments, **options):
         pytest.fail("the runs in build/char do not match their decks; `make liberty` builds them again")
 
     monkeypatch.setattr(characterise.spice, "run", no_ngspice)
     results = characterise.characterise([INV], [TT], progress=lambda line: None)
-    inputs = corners.read_inputs(history.parent, CASES, corners=(TT,))
+    inputs = {TT: inputs_for(tmp_path, history_text(INV, results[(INV, TT)]))}
     row, = corners.table_rows(results, inputs, cells=(INV,), corners=(TT,))
 
-    liberty = [float(r["liberty_ns"]) for r in csv.DictReader(history.read_text().splitlines()[1:])
-               if r["cell"] == INV]
-    assert row.settled_ns == pytest.approx(max(liberty), rel=1e-5)
+    delays = [corners.history.liberty_delay(liberty, INV, arc, characterise.spice.CORNERS[TT])
+              for arc in characterise.arcs_of(function(INV))]
+    assert row.settled_ns == pytest.approx(max(delays) * 1e9, rel=1e-5)
     assert (row.vh, row.vl) == (figures["op_0_body"], figures["op_1_body"])
     assert row.leakage_na == pytest.approx(-(figures["op_0_supply"] + figures["op_1_supply"]) / 2 * 1e9, rel=1e-12)
     assert 0 < row.settle_us < characterise.STEP_NS / 1000

@@ -106,6 +106,11 @@ def test_a_kit_cell_that_never_crossed_clears_the_crossed_figure():
     assert found["speedup"] == pytest.approx(50e6 / 20)
 
 
+def test_a_cell_whose_outputs_lead_their_inputs_has_no_worst_delay():
+    with pytest.raises(kit.BenchError, match="is not positive"):
+        cell("safebody__inv_1", (-2, -1)).worst
+
+
 def test_a_pin_without_its_opposite_edge_has_no_energy():
     one = kit.CellResult("a", [kit.ArcResult("a", RISE_FALL, 1e-9, True, 1.0, True)], 1e-9)
     with pytest.raises(kit.BenchError, match="not a rise and a fall"):
@@ -149,6 +154,17 @@ def test_an_uncrossed_kit_arc_takes_the_window_and_is_flagged():
 def test_an_uncrossed_glbb_arc_fails_the_bench():
     with pytest.raises(kit.BenchError, match="never crosses"):
         kit.measure_arc(waveform(0.3), dut(False), RISE_FALL, STATES, VDD, "made-up arc")
+
+
+@pytest.mark.parametrize("low, passes", [(0.0499, True), (0.0501, False)])
+def test_an_output_off_its_function_level_fails(low, passes):
+    states = {"0": characterise.State(1e-12, 0.0, None, {"Y": VDD}),
+              "1": characterise.State(1e-12, 0.0, None, {"Y": low})}
+    if passes:
+        kit.check_levels(dut(True), states, VDD, "made-up cell")
+    else:
+        with pytest.raises(kit.BenchError, match="with inputs 1, Y rests at 0.0501 V, not at 0 V"):
+            kit.check_levels(dut(True), states, VDD, "made-up cell")
 
 
 def test_window_energy_by_hand():
