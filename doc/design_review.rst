@@ -853,7 +853,7 @@ The bend search on inv_1 at ss_m40C, with the rules of finding E7, leaves the th
 
 ``benches/kit.py`` at both corners took 0.46 and 0.42 minutes on 2 cores with the ``.lib`` header of finding K2, and 0.03 and 0.02 minutes on 8 cores with the files included one by one. Its figures are those of "safebody datasheet", section 3.2, and signoff's spec check reads the same, kit.speedup 14.04 at tt_027C and 534.5 at ss_m40C, and kit.energy_ratio 7.03 and 14.71.
 
-``tests/test_kit.py`` checks the bench against second simulations at ss_m40C. The following table gives them. The finer run repeats the slowest arc with a largest step of a tenth of the bench's largest step between the edge and one and a half delays after it, and ends at three delays.
+``tests/test_kit.py`` checks the bench against second simulations, the delays and the energy at ss_m40C and the leakage at tt_027C. The following table gives them. The finer run repeats the slowest arc with a largest step of a tenth of the bench's largest step between the edge and one and a half delays after it, and ends at three delays.
 
 .. list-table::
    :header-rows: 1
@@ -874,4 +874,10 @@ The bend search on inv_1 at ss_m40C, with the rules of finding E7, leaves the th
      - 0.90447 fJ
      - 0.90443 fJ
      - 0.005%
+   * - sky130_fd_sc_hd__inv_1 mean leakage at tt_027C, two operating points of the kit's cell alone
+     - 24.925 fA
+     - 24.926 fA
+     - 0.004%
+
+``tests/test_liberty_accuracy.py`` holds VB's settling time of the corner study to its second simulation of inv_1's output rise at tt_027C, 8 ns and 14 fF, with tenfold tighter tolerances. The body report gives 2417.0 ns and the second simulation 2421.2 ns.
 

@@ -272,6 +272,32 @@ def test_kit_and_glbb_delays_hold_at_a_tenfold_finer_step(tmp_path):
         assert bench == pytest.approx(finer, rel=0.01), f"{job.name}: {bench} s against {finer} s, step {step} s"
 
 
+def test_kit_leakage_equals_a_second_simulation(tmp_path):
+    # The kit's inv_1 straight from the kit's library, its pins in the
+    # library's order A VGND VNB VPB VPWR Y, at each input level
+    name = "sky130_fd_sc_hd__inv_1"
+    bench = kit.simulate(kit.kit_dut(name), TT, tmp_path / "bench")
+    deck = spice.header(TT, title="kit inv_1 leakage") + "\n".join([
+        f".include {kit.kit_library()}",
+        "VDD VDD 0 {vdd}",
+        "VA A 0 0",
+        f"X1 A 0 0 VDD VDD Y {name}",
+        ".control",
+        "op",
+        'echo "low = $&i(vdd)"',
+        f"alter VA dc = {TT.vdd}",
+        "op",
+        'echo "high = $&i(vdd)"',
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    figures = spice.run(deck, tmp_path / "second", ["low", "high"])
+    second = -(figures["low"] + figures["high"]) / 2
+    assert second > 0
+    assert bench.leakage == pytest.approx(second, rel=0.01), (bench.leakage, second)
+
+
 def test_kit_energy_holds_at_tenfold_tighter_tolerances(tmp_path):
     tighter = "method=gear reltol=1e-5 abstol=1e-17 chgtol=1e-17 trtol=0.15"
     dut_ = kit.kit_dut(KIT_XOR)

@@ -24,7 +24,8 @@ BODY       = ROOT / "build" / "lib" / "safebody_tt_027C.body.csv"
 
 START      = 1e-9        # s, where every input edge starts
 WINDOW     = 8e-3        # s, after the input ramp
-TOLERANCE  = {"energy": 0.05, "body": 0.25, "slew": 0.05}
+TOLERANCE  = {"energy": 0.05, "body": 0.25, "slew": 0.05, "settle": 0.05}
+BODY_WAVEFORM = "body.txt"
 
 # Output rise of the energy and body part
 ENERGY_SLEW  = 8.0       # ns
@@ -222,6 +223,8 @@ def energy_deck():
         f"meas tran t_edge when v(y)={0.9 * vdd:g} rise=1",
         "meas tran vb_edge find v(xdut.vb) at=t_edge",
         f"meas tran charge_edge integ excess from={START:g} to=t_edge",
+        "set wr_vecnames",
+        f"wrdata {BODY_WAVEFORM} v(xdut.vb)",
     ])
 
 
@@ -265,12 +268,19 @@ def runs(pool, tmp_path_factory):
     return {
         "energy":  pool.submit(timed, energy_deck(), folder / "energy", ENERGY),
         "bend":    pool.submit(timed, bend_deck(), folder / "bend", BEND),
+        "folder":  folder,
     }
 
 
 @pytest.fixture(scope="module")
 def energy_run(runs):
     return runs["energy"].result()
+
+
+@pytest.fixture(scope="module")
+def energy_folder(runs):
+    runs["energy"].result()
+    return runs["folder"] / "energy"
 
 
 @pytest.fixture(scope="module")
@@ -340,6 +350,23 @@ def test_body_part_equals_a_hand_calculation(energy_run, capsys):
     with capsys.disabled():
         print(f"  report                    {reported:10.4f} fJ, ratio to hand {reported / hand:.3f}")
     assert near(reported, hand, TOLERANCE["body"]), (reported, hand)
+
+
+def test_body_settling_equals_a_second_simulation(energy_run, energy_folder, capsys):
+    figures, _ = energy_run
+    lines = (energy_folder / BODY_WAVEFORM).read_text().splitlines()
+    rows = [[float(value) for value in line.split()] for line in lines[1:]]
+    times, body = [row[0] for row in rows], [row[1] for row in rows]
+
+    # VB swings from its level with A high, the tran's start, to its
+    # operating point with A low.
+    simulated = characterise.settling(times, body, START, figures["vb_start"], figures["final_body"],
+                                      "second simulation") * 1e9
+    reported = body_row(BODY, ENERGY_SLEW, ENERGY_LOAD)["settle_ns"]
+    with capsys.disabled():
+        print(f"\ninv_1 tt_027C VB settling after the output rise at {ENERGY_SLEW:g} ns and {ENERGY_LOAD:g} fF: "
+              f"report {reported:.1f} ns, second simulation {simulated:.1f} ns")
+    assert near(reported, simulated, TOLERANCE["settle"]), (reported, simulated)
 
 
 def test_bbg_charge_equals_a_hand_calculation(energy_run, capsys):
