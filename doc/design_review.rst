@@ -61,7 +61,7 @@ The findings R1 to R9 are those of "Design review of the safebody plan", with th
      - The CI budget did not close on 2 cores.
      - medium
      - The budget is written for 2 cores, with characterisation held by its grid and by one deck per cell and corner.
-     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took 11.12 minutes on 2 cores against the budget's 57, with characterisation at 1.40 against 16, the history and path benches at 3.28 against 8, the block's netlist, routing and GDS at 0.15 against 6, and signoff, with the bbg and thesis benches, at 1.17 against 20. Install and unit tests took 4.05 against their line's 3, over it by 1.05, and the model's fit, 0.97, has no line of its own.
+     - Each step of ``make check`` prints its minutes (``tools/timed``). The run of section 5.7 took 7.75 minutes on 2 cores against the budget's 57, with characterisation at 2.07 against 16, the history, path and kit benches and the corner table at 2.53 against 8, the block's netlist, routing and GDS at 0.15 against 6, signoff, with the bbg, thesis and kit benches, at 1.45 against 20, and install and unit tests at 1.41 against 3. The model's fit, 0.05, has no line of its own.
    * - R8
      - At the 12.0 um minimum of the keep-outs the pocket holds no transistor.
      - medium
@@ -286,9 +286,9 @@ The comparison with the kit found three more, entered with the prefix K. Their f
      - ``spice.run`` writes the kit's spinit into each run folder as ``.spiceinit``, and a characterisation run's key includes it. The Liberty files changed in their fifth or sixth digit, inv_1's three bend misses at ss_m40C read 20.1%, 11.8% and 10.0% against 19.8%, 11.7% and 9.8%, and the fit of the 0.42/1 nfet_01v8 at ss_m40C and ss_125C moved its slope factor in the fourth digit.
      - ``tests/test_spice.py::test_a_run_folder_gets_the_kit_initialisation``. ``make corners`` and ``signoff run`` print the same kit figures, 534.481 and 14.7131 at ss_m40C.
    * - K2
-     - Every deck loaded the kit's models with a ``.lib`` call of the combined library's corner section, which ngspice took about 6 s to read against 0.7 s for the same files included one by one. Characterisation took 6.48 minutes on 2 cores in the run of section 5.7.
+     - Every deck loaded the kit's models with a ``.lib`` call of the combined library's corner section, which ngspice took about 6 s to read against 0.7 s for the same files included one by one. Characterisation took 6.48 minutes on 2 cores in the fresh-clone run of commit 67a653d.
      - low
-     - ``spice.header`` writes the section's lines out with absolute paths, as signoff's header does, and refuses a section that holds anything but parameters, options and includes. Before K1's change the rebuilt Liberty and checks files were byte for byte those committed, and characterisation took 2.42 minutes on 2 cores.
+     - ``spice.header`` writes the section's lines out with absolute paths, as signoff's header does, and refuses a section that holds anything but parameters, options and includes. Before K1's change the rebuilt Liberty and checks files were byte for byte those committed, and characterisation took 2.42 minutes on 2 cores, and 2.07 in the run of section 5.7.
      - ``tests/test_spice.py`` requires absolute includes of existing files, a section read alone, and a failure for a section without its end or with a line that the header cannot write out.
    * - K3
      - The kit's SPICE library gives its cells' transistors without source and drain areas and without wiring capacitance, while the GLBB cells carry both from their extraction. The comparison therefore favours the kit in delay and energy.
@@ -614,7 +614,7 @@ The probe's two-stage history figures match the delay at the shortest interval. 
 5.7 CI time
 -----------
 
-``.ci/run`` on a fresh clone of commit 67a653d, with a copy of shared/ beside it, an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 and ``make model-doc`` are not part of CI; their tests are. netlist, route and stream build the comparator block, history, timing and path time it, and fit fits the body-bias model. The bbg and thesis benches run inside signoff. The char step holds the bend search of finding E7, whose minutes section 5.11 gives by cell.
+``.ci/run`` on a fresh clone of commit f9f4b98, with a copy of shared/ beside it, an empty HOME and under ``taskset -c 0,1``, took the minutes of the following table. The form bench of section 5.6 and ``make model-doc`` are not part of CI; their tests are. netlist, route and stream build the comparator block, history, timing and path time it, kit and corners make the corner study, and fit fits the body-bias model. The bbg, thesis and kit benches also run inside signoff. The char step holds the bend search of finding E7. The run of commit 67a653d before findings K1 and K2 took 14.55 minutes, with char 6.48, fit 0.70 and test 2.95.
 
 .. list-table::
    :header-rows: 1
@@ -622,33 +622,37 @@ The probe's two-stage history figures match the delay at the shortest interval. 
    * - Step
      - Minutes
    * - install
-     - 0.35
+     - 0.38
    * - cells
      - 0.03
    * - extract
-     - 0.03
+     - 0.05
    * - char
-     - 6.48
+     - 2.07
    * - fit
-     - 0.70
+     - 0.05
    * - test
-     - 2.95
+     - 1.03
    * - netlist
      - 0.02
    * - route
-     - 0.10
+     - 0.08
    * - stream
      - 0.05
    * - history
-     - 1.28
+     - 0.50
    * - timing
      - 0.00
    * - path
-     - 1.53
+     - 1.63
+   * - kit
+     - 0.10
+   * - corners
+     - 0.30
    * - signoff
-     - 1.02
+     - 1.45
    * - all
-     - 14.55
+     - 7.75
 
 5.8 Characterisation
 --------------------
@@ -786,7 +790,7 @@ The energies of finding E3 are the rise plus fall of each cell's pin at the firs
      - 8.401 (A)
      - 8.467 (A)
 
-In the ``.ci/run`` of section 5.7, on a fresh clone of commit 67a653d under ``taskset -c 0,1``, the char step took 6.48 minutes. The following table gives each cell's minutes, with the bend search's runs and minutes apart, and the loads that it added.
+In the ``.ci/run`` on a fresh clone of commit 67a653d under ``taskset -c 0,1``, before finding K2, the char step took 6.48 minutes, against 2.07 in the run of section 5.7. The following table gives each cell's minutes, with the bend search's runs and minutes apart, and the loads that it added.
 
 .. list-table::
    :header-rows: 1
