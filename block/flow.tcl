@@ -43,42 +43,6 @@ set margin_x     [expr {12 * $site_width}]
 set margin_y     $row_height
 
 # ------------------------------------------------------------------------------
-# Library cells
-# ------------------------------------------------------------------------------
-
-# The cells that the netlist's instance statements name, less the modules it
-# defines itself and the library's masters. Read only when linking fails, to
-# name the cause.
-proc foreign_cells {path} {
-    set handle [open $path]
-    set text   [read $handle]
-    close $handle
-    regsub -all {//[^\n]*} $text {} text
-    regsub -all {/\*.*?\*/} $text {} text
-    regsub -all -line {^\s*`.*$} $text {} text
-    regsub -all {\mendmodule\M} $text {;} text
-
-    set defined {}
-    foreach {match name} [regexp -all -inline {\mmodule\s+([A-Za-z_][\w$]*)} $text] {
-        lappend defined $name
-    }
-    set foreign {}
-    foreach statement [split $text ";"] {
-        if {![regexp {^\s*([A-Za-z_][\w$]*)\s*(?:#\s*\(.*\))?\s*(?:[A-Za-z_][\w$]*|\\\S+)\s*(?:\[[^]]*\])?\s*\(} \
-                $statement -> cell]} {
-            continue
-        }
-        if {$cell in {module macromodule} || $cell in $defined || $cell in $foreign} {
-            continue
-        }
-        if {[[ord::get_db] findMaster $cell] eq "NULL"} {
-            lappend foreign $cell
-        }
-    }
-    return [lsort $foreign]
-}
-
-# ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
 
@@ -103,12 +67,9 @@ if {[[ord::get_db] findMaster $tap_cell] eq "NULL"} {
 if {[catch {read_verilog $netlist} code]} {
     error "flow: $netlist does not read as Verilog ($code)"
 }
+# OpenROAD's own message above names an instance whose master is missing.
 if {[catch {link_design $top} code]} {
-    set foreign [foreign_cells $netlist]
-    if {[llength $foreign] > 0} {
-        error "flow: $netlist uses [join $foreign {, }], not cells of the library in $cells_folder"
-    }
-    error "flow: $top does not link from $netlist ($code)"
+    error "flow: $top does not link from $netlist with the cells of $cells_folder ($code)"
 }
 
 set block [ord::get_db_block]

@@ -223,6 +223,7 @@ def refused(environment, folder, message):
     assert status != 0
     assert message in log, log[-2000:]
     assert not (folder / "out" / "route_drc.rpt").exists()
+    return log
 
 
 @pytest.mark.parametrize("name", ["BLOCK_TOP", "BLOCK_NETLIST", "BLOCK_CELLS", "BLOCK_OUT",
@@ -258,8 +259,8 @@ def test_unknown_cell_fails(tmp_path):
     assert old in text
     netlist.write_text(text.replace(old, "safebody__nand2_1 match45_inv"))
     environment = flow_environment(tmp_path / "out", netlist=netlist)
-    refused(environment, tmp_path,
-            f"flow: {netlist} uses safebody__nand2_1, not cells of the library in {CELLS}")
+    log = refused(environment, tmp_path, f"flow: {TOP} does not link from {netlist} with the cells of {CELLS}")
+    assert "instance match45_inv LEF master safebody__nand2_1 not found" in log
 
 
 def test_garbled_netlist_fails(tmp_path):
