@@ -138,7 +138,7 @@ def test_row_of_a_made_up_inverter_is_checked_by_hand(tmp_path):
 def test_derate_is_never_below_one(tmp_path):
     result = made_up(INV, delays={FALL: 20.0, RISE: 10.0})
     row = row_of(tmp_path, INV, result, worst={FALL: 18.0, RISE: 15.0})
-    assert (row.derate_least, row.derate_greatest) == (1.0, 1.5)
+    assert (row.derate_least, row.derate_greatest) == pytest.approx((1.0, 1.5), rel=1e-12)
 
 
 def test_document_names_its_generator_point_and_run():

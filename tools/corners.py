@@ -221,25 +221,15 @@ def mean_leakage(result, function, where):
 # History and kit figures
 # ------------------------------------------------------------------------------
 
-def liberty_delays(runs, function):
-    """Liberty's delay of each arc at the point: the slowest side state of its timing group, ns."""
-    groups = {}
-    for arc in characterise.arcs_of(function):
-        key = (arc.output, arc.pin, arc.when, arc.output_edge)
-        groups[key] = max(groups.get(key, -math.inf), runs[arc.label]["delay_ns"])
-    return {arc.label: groups[(arc.output, arc.pin, arc.when, arc.output_edge)]
-            for arc in characterise.arcs_of(function)}
-
-
-def history_figures(records, path, cell, function, liberty, corner):
+def history_figures(records, path, cell, function, runs, corner):
     """Greatest worst-history delay over the cell's arcs, in ns, and its least and greatest derate.
 
-    Each input edge's derate is the greatest worst-history delay over the
-    Liberty delay of the arcs that it starts, never below 1, as the history
-    bench gives it. The file's Liberty delays must be the characterisation's.
+    The derates are the history bench's own, from its rows. The file's
+    Liberty delays must be the characterisation's at the specify point,
+    where each arc is a timing group of its own.
     """
     arcs = {(a.pin, a.edge, a.when, a.output, a.output_edge): a for a in characterise.arcs_of(function)}
-    found = {}
+    found, worst_ns = {}, {}
     for record in records:
         if record.text("cell") != cell:
             continue
@@ -254,18 +244,18 @@ def history_figures(records, path, cell, function, liberty, corner):
         settled, worst = record.number("liberty_ns"), record.number("worst_history_ns")
         if settled <= 0:
             raise CornersError(f"{where}: {cell} arc {arc.label} has a Liberty delay of {settled:g} ns")
-        if not math.isclose(settled, liberty[arc.label], rel_tol=LIBERTY_AGREE):
+        liberty = runs[arc.label]["delay_ns"]
+        if not math.isclose(settled, liberty, rel_tol=LIBERTY_AGREE):
             raise CornersError(f"{where}: {cell} arc {arc.label} was measured against a Liberty delay of "
                                f"{settled:.6g} ns, and the characterisation at {corner} gives "
-                               f"{liberty[arc.label]:.6g} ns; run the history bench again")
-        found[arc.label] = (arc, worst, settled)
-    missing = [label for label in liberty if label not in found]
+                               f"{liberty:.6g} ns; run the history bench again")
+        found[arc.label] = history.ArcResult(cell, arc, settled * 1e-9, history={0.0: worst * 1e-9})
+        worst_ns[arc.label] = worst
+    missing = [label for label in runs if label not in found]
     if missing:
         raise CornersError(f"{path} has no row of {cell} arc {', '.join(missing)}")
-    derates = {}
-    for arc, worst, settled in found.values():
-        derates[arc.edge] = max(derates.get(arc.edge, 1.0), worst / settled)
-    return max(worst for _, worst, _ in found.values()), min(derates.values()), max(derates.values())
+    derates = history.derates(list(found.values())).values()
+    return max(worst_ns.values()), min(derates), max(derates)
 
 
 def kit_figures(records, cell, path):
@@ -325,8 +315,7 @@ def cell_row(cell, corner, result, inputs):
     vh, vl = body_levels(result, function, where)
 
     # history and kit comparison
-    worst, least, most = history_figures(inputs.history, inputs.history_path, cell, function,
-                                         liberty_delays(runs, function), corner)
+    worst, least, most = history_figures(inputs.history, inputs.history_path, cell, function, runs, corner)
     speedup, crossed, energy_ratio = kit_figures(inputs.kit, cell, inputs.kit_path)
     return Row(cell, corner, settled, settled_arc, worst, least, most, mean_leakage(result, function, where) * 1e9,
                max(energies.values()), vh, vl, settle * 1e-3, settle_arc, speedup, crossed, energy_ratio)
