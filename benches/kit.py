@@ -144,34 +144,15 @@ def grid_slew(corner):
 
 
 def stop_of(slew_ns, window=WINDOW):
-    return characterise.EDGE_NS * 1e-9 + characterise.ramp_seconds(slew_ns) + window
+    return characterise.window_s(slew_ns, window * 1e9)
 
 
 def deck(dut, corner, arcs, options=characterise.TRANSIENT, maximum_step=None, window=WINDOW):
-    """Operating points of every state and one transient an arc, from the state before its edge."""
-    slew = grid_slew(corner)
-    stop = stop_of(slew, window)
-    saved = characterise.probes(dut.function, dut)
-    vdd = corner.vdd
-    lines = [f".option {options}", f".include {characterise.NETLIST_COPY}", "VDD VDD 0 {vdd}", "VSS VSS 0 0"]
-    lines += [f"VIN_{pin} {pin} 0 DC 0 PWL(0 0 1 0)" for pin in dut.function.inputs]
-    lines += [f"XDUT {' '.join(dut.ports)} {dut.subckt}"]
-    lines += [f"CL_{output} {output} 0 {LOAD_FF * 1e-15:g}" for output in dut.function.outputs]
-    lines += [".save " + " ".join(saved), ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
-    lines += characterise.operating_points(dut.function, dut, vdd)
-    limit = "" if maximum_step is None else f" 0 {maximum_step:.6g}"
-    for number, arc in enumerate(arcs):
-        before, after = arc.vectors()
-        for pin in dut.function.inputs:
-            pairs = (characterise.ramp(before[pin], after[pin], slew, vdd) if pin == arc.pin
-                     else [(0.0, before[pin] * vdd), (1.0, before[pin] * vdd)])
-            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {characterise.pwl(pairs)} ]")
-        lines += [f"tran {stop / POINTS:.15g} {stop:.15g}{limit}",
-                  f"wrdata run_{number:04d}.txt " + " ".join(saved),
-                  f'echo "done_{number:04d} = 1"']
-    lines += ["quit", ".endc", ".end"]
-    return history.header(corner, f"{dut.name} against the kit at {corner.name}") + "\n".join(lines) + "\n"
+    """The characteriser's deck of every arc at the bench's slew and load, from signoff's header."""
+    points = [characterise.Point(arc, grid_slew(corner), LOAD_FF) for arc in arcs]
+    header = history.header(corner, f"{dut.name} against the kit at {corner.name}")
+    return characterise.deck(dut.subckt, dut.function, dut, corner, points, header, options, window * 1e9,
+                             maximum_step)
 
 
 # ------------------------------------------------------------------------------

@@ -270,8 +270,8 @@ def ramp(before, after, slew_ns, vdd):
     return [(0.0, before * vdd), (start, before * vdd), (start + ramp_seconds(slew_ns), after * vdd)]
 
 
-def window_s(slew_ns):
-    return EDGE_NS * 1e-9 + ramp_seconds(slew_ns) + STEP_NS * 1e-9
+def window_s(slew_ns, window_ns=STEP_NS):
+    return EDGE_NS * 1e-9 + ramp_seconds(slew_ns) + window_ns * 1e-9
 
 
 def pwl(pairs):
@@ -334,12 +334,18 @@ def operating_points(function, netlist, vdd):
     return lines
 
 
-def deck(cell, function, netlist, corner, points):
-    """One deck with every state's operating point and a transient per point."""
+def deck(cell, function, netlist, corner, points, header=None, options=TRANSIENT, window_ns=STEP_NS,
+         maximum_step=None):
+    """One deck with every state's operating point and a transient per point.
+
+    HEADER replaces the project's header of the corner, and MAXIMUM_STEP,
+    in s, limits every transient's time step.
+    """
     saved = probes(function, netlist)
     vdd = corner.vdd
+    limit = "" if maximum_step is None else f" 0 {maximum_step:.6g}"
     lines = [
-        f".option {TRANSIENT}",
+        f".option {options}",
         f".include {NETLIST_COPY}",
         "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
@@ -358,7 +364,7 @@ def deck(cell, function, netlist, corner, points):
     for number, point in enumerate(points):
         arc = point.arc
         before, after = arc.vectors()
-        stop = window_s(point.slew)
+        stop = window_s(point.slew, window_ns)
         for pin in function.inputs:
             if pin == arc.pin:
                 pairs = ramp(before[pin], after[pin], point.slew, vdd)
@@ -367,11 +373,12 @@ def deck(cell, function, netlist, corner, points):
             lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(pairs)} ]")
         loaded = arc.output or function.outputs[0]
         lines.append(f"alter cl_{loaded.lower()} = {point.load * 1e-15:g}")
-        lines.append(f"tran {stop / POINTS:.15g} {stop:.15g}")
+        lines.append(f"tran {stop / POINTS:.15g} {stop:.15g}{limit}")
         lines.append(f"wrdata run_{number:04d}.txt " + " ".join(saved))
         lines.append(f'echo "done_{number:04d} = 1"')
     lines += ["quit", ".endc", ".end"]
-    return spice.header(corner, title=f"{cell} characterisation at {corner.name}") + "\n".join(lines) + "\n"
+    header = header or spice.header(corner, title=f"{cell} characterisation at {corner.name}")
+    return header + "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
