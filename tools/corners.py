@@ -383,10 +383,7 @@ def doc_row(r):
 
 def rst_file(name, title, sentence, header, rows):
     """A generated table file that the datasheet includes, with its banner."""
-    banner = "=" * 76
-    lines = [f".. {GENERATED}", f".. {banner}", f".. {name}    {title}", f".. {banner}", "", sentence, "",
-             *model_doc.list_table(header, rows)]
-    return "\n".join(lines) + "\n"
+    return model_doc.document(name, title, [sentence, "", *model_doc.list_table(header, rows)], GENERATED)
 
 
 def doc_text(rows, run, corners=CORNERS):
@@ -434,11 +431,6 @@ def kit_doc_text(inputs, run, corners=CORNERS):
 # Main
 # ------------------------------------------------------------------------------
 
-def from_root(path):
-    path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Corner study table of the central GLBB cells")
     parser.add_argument("--char", default=str(CHAR), help="folder of the characterisation runs")
@@ -451,8 +443,9 @@ def main(argv=None):
     began = time.monotonic()
 
     # The characteriser reads build/extracted from the working folder, so the run moves to the root.
-    char, history_folder, kit_folder, table, doc, kit_doc = (
-        from_root(Path(getattr(arguments, name))) for name in ("char", "history", "kit", "table", "doc", "kit_doc"))
+    names = ("char", "history", "kit", "table", "doc", "kit_doc")
+    char, history_folder, kit_folder, table, doc, kit_doc = (model_doc.from_root(Path(getattr(arguments, name)))
+                                                             for name in names)
     os.chdir(ROOT)
     try:
         run = model_doc.run_name(ROOT, COMMAND)

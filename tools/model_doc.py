@@ -104,9 +104,9 @@ def list_table(header, rows):
     return lines
 
 
-def document(name, description, body):
+def document(name, description, body, generated=GENERATED):
     banner = "=" * 76
-    lines = [f".. {GENERATED}", f".. {banner}", f".. {name}    {description}", f".. {banner}", "", *body]
+    lines = [f".. {generated}", f".. {banner}", f".. {name}    {description}", f".. {banner}", "", *body]
     while lines[-1] == "":
         lines.pop()
     return "\n".join(lines) + "\n"
