@@ -12,7 +12,6 @@
 
 import argparse
 import csv
-import importlib.util
 import io
 import json
 import math
@@ -23,18 +22,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from safebody import characterise, functions, spice
+from safebody import characterise, functions, scripts, spice
 
-
-def _bench(name):
-    """A bench beside this one, which a test's loader does not put on sys.path."""
-    spec = importlib.util.spec_from_file_location(name, Path(__file__).with_name(f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-history = _bench("history")
+history = scripts.load(Path(__file__).with_name("history.py"))
 
 BenchError = history.BenchError
 

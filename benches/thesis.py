@@ -5,7 +5,6 @@
 import argparse
 import csv
 import dataclasses
-import importlib.util
 import io
 import os
 import sys
@@ -14,18 +13,9 @@ from dataclasses import dataclass
 from functools import partial
 from pathlib import Path
 
-from safebody import characterise, functions, model, spice
+from safebody import characterise, functions, model, scripts, spice
 
-
-def _bench(name):
-    """A bench beside this one, which a test's loader does not put on sys.path."""
-    spec = importlib.util.spec_from_file_location(name, Path(__file__).with_name(f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-history = _bench("history")
+history = scripts.load(Path(__file__).with_name("history.py"))
 
 BenchError = history.BenchError
 

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import importlib.util
 import io
 import math
 import os
@@ -13,22 +12,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from safebody import characterise, functions, spice
+from safebody import characterise, functions, scripts, spice
 from safebody.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def _load(folder, name):
-    """A bench or tool of the project, neither of which is a package."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / folder / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-history = _load("benches", "history")
-model_doc = _load("tools", "model_doc")
+history = scripts.load(ROOT / "benches" / "history.py")
+model_doc = scripts.load(ROOT / "tools" / "model_doc.py")
 
 # ------------------------------------------------------------------------------
 # Settings

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import importlib.util
 import io
 import os
 import subprocess
@@ -18,20 +17,11 @@ import numpy
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from safebody import fit, model, spice
+from safebody import fit, model, scripts, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def _bench(name):
-    """A bench of benches/, which is not a package."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bbg = _bench("bbg")
+bbg = scripts.load(ROOT / "benches" / "bbg.py")
 
 # ------------------------------------------------------------------------------
 # Settings
