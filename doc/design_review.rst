@@ -234,7 +234,7 @@ The comparator block found seven more, entered with the prefix B.
    * - B7
      - ``block/flow.tcl`` named its top, safebody_comparator16, and fixed its core at 10 tap segments across and 14 row pairs, and ``block/timing.tcl`` reported only eq and gt, so no other netlist of the library's cells could be placed, routed or timed without an edit to the scripts.
      - medium
-     - The flow takes its top, netlist, cells' folder and output folder from its environment, names any cell of the netlist that the library lacks, and sizes the core from the netlist's count of logic cells, at least four segments for every three cells and about twice as wide as high. The comparator still gets 10 by 14 segments, and its DEF, routed Verilog and SPEF came out byte for byte as before. The timing scripts take the top and the SDC and report the worst path to every output.
+     - The flow takes its top, netlist, cells' folder and output folder from its environment, stops where the netlist does not link, after OpenROAD's own message names the instance and its missing master, and sizes the core from the netlist's count of logic cells, at least four segments for every three cells and about twice as wide as high. The comparator still gets 10 by 14 segments, and its DEF, routed Verilog and SPEF came out byte for byte as before. The timing scripts take the top and the SDC and report the worst path to every output.
      - ``tests/test_block_flow.py`` places, routes and times ``tests/cases/block/byte_check.v``, 22 cells in 5 by 6 segments, with an empty DRC report after detailed routing, checks its function on 9,216 vectors in Icarus Verilog, and requires the flow to refuse each unset input, a missing netlist, garbled Verilog, a wrong top and an unknown cell.
 
 The body-bias model found four more, entered with the prefix M. Its figures are in section 5.10.
