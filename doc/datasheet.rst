@@ -294,4 +294,4 @@ The kit's SPICE library gives its cells' transistors with no source and drain ar
 
 .. include:: corners/kit.rst
 
-Every central cell meets kit_speedup at both corners. The least speedup is xnor2_1's, 14.0 at tt_027C and 534 at ss_m40C, where the kit's xnor2_1 needs 15.3 ms for its slowest arc because its pull-ups are pfet_01v8_hvt. No cell meets the stretch row kit_energy. A GLBB cell spends 1.7 to 7.0 times the kit cell's energy at tt_027C and 3.4 to 14.7 times at ss_m40C. In the body reports at the specify point, the body part that VB's settling costs is about a third of xor2_1's and xnor2_1's energy at tt_027C and about two thirds at ss_m40C. A GLBB cell also leaks two to five orders more than its kit cell, 3.0 nA against 0.09 pA for inv_1 against the kit's xor2_1 at tt_027C, since VB forward-biases its logic devices and their source junctions, and the kit's netlist carries no junction areas.
+The figures of this paragraph are those of the table's run unless it names another. Every central cell meets kit_speedup at both corners. The least speedup is xnor2_1's, 14.0 at tt_027C and 534 at ss_m40C, where the kit's xnor2_1 needs 15.3 ms for its slowest arc because its pull-ups are pfet_01v8_hvt. No cell meets the stretch row kit_energy. A GLBB cell spends 1.7 to 7.0 times the kit cell's energy at tt_027C and 3.4 to 14.7 times at ss_m40C. In the body reports ``lib/safebody_CORNER.body.csv`` of commit 7547307 at the specify point, the body part that VB's settling costs is about a third of xor2_1's and xnor2_1's energy at tt_027C and about two thirds at ss_m40C. A GLBB cell also leaks two to five orders more than its kit cell, 3.0 nA against 0.09 pA for inv_1 against the kit's xor2_1 at tt_027C, since VB forward-biases its logic devices and their source junctions, and the kit's netlist carries no junction areas.

@@ -281,14 +281,14 @@ The comparison with the kit found three more, entered with the prefix K. Their f
      - Fix
      - Covered by
    * - K1
-     - The project's ngspice runs read no initialisation, while signoff's read one that sets the kit's compatibility mode, hsa, as the kit's own ``libs.tech/ngspice/spinit`` does. The kit's cells carry no source and drain areas in its SPICE library, and without that mode they switched faster. At ss_m40C, 640 ns and 8 fF, sky130_fd_sc_hd__xor2_1's slowest arc took 15.14 ms by hand and 15.67 ms under signoff, so the kit bench gave kit.speedup 517.3 by hand and 534.5 under signoff. The extracted GLBB cells moved by under 0.01% in delay.
+     - The project's ngspice runs read no initialisation, while signoff's read one that sets the kit's compatibility mode, hsa, as the kit's own ``libs.tech/ngspice/spinit`` does. The kit's cells carry no source and drain areas in its SPICE library, and without that mode they switched faster. At ss_m40C, 640 ns and 8 fF, sky130_fd_sc_hd__xor2_1's slowest arc took 15.14 ms in ``benches/kit.py --corner ss_m40C`` and 15.67 ms in ``signoff sim signoff/safebody.toml kit --corner ss_m40C``, both run on the working tree before commit 7547307, so the bench gave kit.speedup 517.3 by hand and 534.5 under signoff. The extracted GLBB cells moved by under 0.01% in delay.
      - medium
      - ``spice.run`` writes the kit's spinit into each run folder as ``.spiceinit``, and a characterisation run's key includes it. The Liberty files changed in their fifth or sixth digit, inv_1's three bend misses at ss_m40C read 20.1%, 11.8% and 10.0% against 19.8%, 11.7% and 9.8%, and the fit of the 0.42/1 nfet_01v8 at ss_m40C and ss_125C moved its slope factor in the fourth digit.
      - ``tests/test_spice.py::test_a_run_folder_gets_the_kit_initialisation``. ``make corners`` and ``signoff run`` print the same kit figures, 534.481 and 14.7131 at ss_m40C.
    * - K2
-     - Every deck loaded the kit's models with a ``.lib`` call of the combined library's corner section, which ngspice took about 6 s to read against 0.7 s for the same files included one by one. Characterisation took 6.48 minutes on 2 cores in the fresh-clone run of commit 67a653d.
+     - Every deck loaded the kit's models with a ``.lib`` call of the combined library's corner section, which ngspice took about 6 s to read against 0.7 s for the same files included one by one, for the kit's xor2_1 deck at ss_m40C run by hand with ``ngspice -b``. Characterisation took 6.48 minutes on 2 cores in the fresh-clone run of commit 67a653d.
      - low
-     - ``spice.header`` writes the section's lines out with absolute paths, as signoff's header does, and refuses a section that holds anything but parameters, options and includes. Before K1's change the rebuilt Liberty and checks files were byte for byte those committed, and characterisation took 2.42 minutes on 2 cores, and 2.07 in the run of section 5.7.
+     - ``spice.header`` writes the section's lines out with absolute paths, as signoff's header does, and refuses a section that holds anything but parameters, options and includes. Before K1's change the rebuilt Liberty and checks files were byte for byte those committed, and characterisation took 2.42 minutes on 2 cores, in ``safebody char`` under ``taskset -c 4,5`` on a worktree of commit 25df41e with only this change, and 2.07 in the run of section 5.7.
      - ``tests/test_spice.py`` requires absolute includes of existing files, a section read alone, and a failure for a section without its end or with a line that the header cannot write out.
    * - K3
      - The kit's SPICE library gives its cells' transistors without source and drain areas and without wiring capacitance, while the GLBB cells carry both from their extraction. The comparison therefore favours the kit in delay and energy.
@@ -855,7 +855,7 @@ The bend search on inv_1 at ss_m40C, with the rules of finding E7, leaves the th
 5.12 Kit comparison
 -------------------
 
-``benches/kit.py`` at both corners took 0.46 and 0.42 minutes on 2 cores with the ``.lib`` header of finding K2, and 0.03 and 0.02 minutes on 8 cores with the files included one by one. Its figures are those of "safebody datasheet", section 3.2, and signoff's spec check reads the same, kit.speedup 14.04 at tt_027C and 534.5 at ss_m40C, and kit.energy_ratio 7.03 and 14.71.
+``benches/kit.py`` at both corners took 0.46 and 0.42 minutes on 2 cores with the ``.lib`` header of finding K2, run by hand under ``taskset -c 0,1`` on the working tree before commit 7547307, and 0.03 and 0.02 minutes on 8 cores with the files included one by one, in ``make path corners`` on the same tree after the change. Its figures are those of "safebody datasheet", section 3.2, and signoff's spec check reads the same, kit.speedup 14.04 at tt_027C and 534.5 at ss_m40C, and kit.energy_ratio 7.03 and 14.71.
 
 ``tests/test_kit.py`` checks the bench against second simulations, the delays and the energy at ss_m40C and the leakage at tt_027C. The following table gives them. The finer run repeats the slowest arc with a largest step of a tenth of the bench's largest step between the edge and one and a half delays after it, and ends at three delays.
 
