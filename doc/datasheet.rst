@@ -147,6 +147,8 @@ OpenSTA times the routed block with its extracted parasitics and each corner's L
 
 Without derate the longest path at both corners runs through bit 1's xnor2 and the greater chain of every level to gt. With the derates at ss_m40C the equality chain to eq is the slowest, because it passes three not_equal inverters and inv_1's derate for a rising input is 16.5 there. OpenSTA applies each derate by the arc's input edge. The derates are per cell and input edge, the greatest over the cell's arcs, so the derated figure is that of a path whose every cell meets its own worst history at once. Section 1.4 shows that a path driven back to back comes out far faster.
 
+Liberty, the late derates and the path delays of this section and section 1.4 are nominal and carry no local mismatch. Below threshold, mismatch spreads each cell's delay widely, so a design must add its own margin for it.
+
 1.4 Verification
 ----------------
 
@@ -255,6 +257,11 @@ The last three columns come from the kit comparison of section 3, each cell agai
 -----------
 
 .. include:: corners/table.rst
+
+2.3 Other sections of the kit
+-----------------------------
+
+The library is characterised at tt_027C and ss_m40C. It fails at the kit's fs section, fast pfet and slow nfet, at 27 C and 125 C. A low output is not held there, and the comparator's answers are wrong. With Y low, VB forward-biases every logic pfet by the whole supply, and at fs the pfets' off current outruns the slow nfet's on current. Neither Liberty corner bounds the delay at the kit's sf and fs sections.
 
 3. Comparison with the kit
 ==========================
