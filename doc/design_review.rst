@@ -133,10 +133,10 @@ These findings came up while the cells were built, and each is fixed at its caus
      - The junction bench gives VB a starting guess with ``.nodeset``. The history bench measures its two shortest intervals, to the output's half-supply and full-swing times, from a first run of the rise.
      - ``tests/test_review_benches.py`` and the runs of sections 5.3 and 5.4.
    * - P10
-     - The documents omitted the failure at the kit's fs section, Liberty's lack of local mismatch, and inv_1's junction miss on a fast edge.
+     - The documents omitted the fs section's failure, Liberty's lack of local mismatch, and inv_1's junction miss on a fast edge.
      - medium
      - The README, the datasheet and the pending row state them.
-     - None.
+     - None; no bench of the project runs these.
 
 The characterisation of the five central cells found nine more, entered with the prefix E.
 

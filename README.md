@@ -4,7 +4,7 @@
 
 safebody is a standard-cell library for SKY130 of gate-level body-biased (GLBB) cells, for blocks that run at 0.5 V and must hold timing from -40 to 125 C. Each GLBB cell has a logic sub-circuit whose body pocket, a pwell in its own deep nwell with an nwell ring, is driven by a body-bias generator that follows the output. The Python package `safebody`, built on gdstk, describes each cell once as a topology and writes its GDS, CDL, LEF and Verilog views with its own device primitives and channel router.
 
-The library is characterised at tt_027C and ss_m40C. At the kit's fs section, fast pfet and slow nfet, it fails at 27 C and 125 C. A low output is not held there, and the comparator's answers are wrong. Neither Liberty corner bounds the delay at the kit's sf and fs sections.
+The library is characterised at tt_027C and ss_m40C. It fails at the kit's fs section at 27 C and 125 C, where a low output is not held and the comparator's answers are wrong. Neither Liberty corner bounds the delay at the kit's sf and fs sections ("safebody datasheet", section 2.3).
 
 The following cells are built. Every other cell of the plan is listed in `signoff/pending`.
 
